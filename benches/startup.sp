@@ -1,0 +1,44 @@
+* lemxtalclock startup bench: amplifier drain current settling after en
+
+.include $ROOT/benches/crystal.spice
+
+* supply and enable
+vsupply vdd 0 {vdd}
+ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
+ren en_source en 1k
+
+* regulator, amplifier and powerdown as in the core, with an ammeter in the amplifier's vss lead
+xamplifier xin xout vb vbp vdd vdd_sw amp_vss amplifier
+vamp amp_vss 0 0
+xregulator xin vbp vdd vdd_sw 0 regulator
+xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
+cclk clk_raw 0 5f
+cready ready 0 5f
+
+* full-Q crystal at rest, load capacitors and pins
+xcrystal xin xout crystal q=50000
+cload_in xin 0 20p
+cpin_in xin 0 2p
+cload_out xout 0 20p
+cpin_out xout 0 2p
+
+.control
+set num_threads=1
+save i(vamp) v(xin) v(xout) v(vbp)
+tran 2n 20u
+let iamp = i(vamp)
+meas tran ifinal avg iamp from=18u to=20u
+let relerr = abs(iamp/ifinal - 1)
+meas tran tlast when relerr=0.05 fall=last
+let settle_us = (tlast - 1u)*1e6
+meas tran xout_final avg v(xout) from=18u to=20u
+meas tran imax max iamp from=18u to=20u
+meas tran imin min iamp from=18u to=20u
+let drift_pct = (imax - imin)/ifinal*100
+let amp_ua = ifinal*1e6
+print amp_ua
+print settle_us
+print drift_pct
+print xout_final
+.endc
+.end

@@ -1,0 +1,44 @@
+* lemxtalclock sustaining amplifier with its bias servo
+
+.subckt amplifier xin xout vb vbp vdd vdd_sw vss
+
+* sustaining pair
+* 300 um at L 0.5 gives gm near 6 mS at the 300 uA start current, twice the 3 mS that 200 ohm needs
+xm1 xout xin vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=47.85 pd=330 ps=363
+* 60 fingers of the regulator's 4/1 diode, so it mirrors 300 uA at start; wide for 0.2 V of saturation margin
+xm2 xout vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=60 ad=34.8 as=35.38 pd=300 ps=305
+
+* gate bias
+* 150 kOhm adds 2 ohm of loss and keeps Rb*Cb near 1 MHz, above the servo's crossover
+xrb vb xin vss sky130_fd_pr__res_high_po w=0.35 l=161
+* Cb is the servo's second pole with Rb and sinks the 16 MHz ripple that Rb lets through
+xcb vb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* xout sense, halved and low-passed
+* Halving brings the sensed mean near 0.4 V, because the PMOS pair below cannot take 0.8 V at 1.62 V.
+xrs1 xout sense1 vss sky130_fd_pr__res_high_po w=0.35 l=430
+xrs2 sense1 vss vss sky130_fd_pr__res_high_po w=0.35 l=430
+xcs1 sense1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrs3 sense1 sense2 vss sky130_fd_pr__res_high_po w=0.35 l=215
+xcs2 sense2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* reference, 0.2225 vdd
+* Twice this ratio holds the xout mean at 0.72 to 0.88 V from 1.62 to 1.98 V, near the middle of the trough and crest margins.
+xrr1 vdd_sw ref vss sky130_fd_pr__res_high_po w=0.35 l=665.5
+xrr2 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=190.5
+
+* servo transconductor
+* about 4 uS per side in weak inversion with a 0.25 uA tail: with the halving and C3 the loop crosses near 40 kHz
+xp3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp4 mirror sense2 tail vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp5 vb ref tail vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm7 vb mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+cw_xin xin vss 20f
+cw_xout xout vss 30f
+cw_vbp vbp vss 20f
+cw_vb vb vss 5f
+
+.ends

@@ -1,0 +1,66 @@
+* lemxtalclock power-down switches, enable precharge and ready arming
+
+.subckt powerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd vss
+
+* enable buffers
+* L 0.25 trims the leakage of the always-on gates at ff_hot
+xp1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2 enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* switched supply
+* 60 um drops about 10 mV at the 60 uA of squarer, comparator and servo reference
+xp3 vdd_sw enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.44 pd=68 ps=81.6
+
+* off-state clamps
+xp4 vbp enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 xin enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 xout enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 clk_raw enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7 ready enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge delay
+* 500 kOhm and 3 pF cross vdd/2 about 1 us after en. The reset transistor empties the capacitor
+* at once when en falls, so that a short low pulse on en still gives a whole precharge.
+xr1 enbuf delay vss sky130_fd_pr__res_high_po w=0.35 l=538
+xc1 delay vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xm8 delay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp5 delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm9 delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* precharge pulse, enbuf and not delay
+xp6 preb enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp7 preb delayb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm10 preb enbuf stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm11 stack delayb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp8 pre preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm12 pre preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge switches
+* xin to xout makes the sustaining transistor a diode, and vb to xin shorts Rb, so the gate
+* lands on its bias at once instead of through the slow Rb*C3 pole.
+xm13 xin pre xout vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm14 vb pre xin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ready arming delay
+* A second 1 us stage after the precharge delay: ready stays low until the bias and the
+* detector have settled, so the precharge step on xin cannot qualify the clock.
+xp9 delayed delayb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm15 delayed delayb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xr2 delayed armdelay vss sky130_fd_pr__res_high_po w=0.35 l=538
+xc2 armdelay vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xm16 armdelay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp10 armb armdelay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm17 armb armdelay vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp11 arm armb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm18 arm armb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire estimates
+cw_enb enb vss 10f
+cw_enbuf enbuf vss 10f
+cw_pre pre vss 5f
+cw_arm arm vss 5f
+
+.ends

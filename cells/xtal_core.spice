@@ -1,0 +1,14 @@
+* lemxtalclock analog core
+
+.subckt xtal_core xin xout en vref clk_raw ready vdd vss
+xamplifier xin xout vb vbp vdd vdd_sw vss amplifier
+xregulator xin vbp vdd vdd_sw vss regulator
+xsquarer xin clk_raw vdd_sw vss squarer
+xcomparator xin vref arm ready vdd_sw vss ready_comparator
+xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd vss powerdown
+
+* wire estimates
+cw_xin xin vss 50f
+cw_xout xout vss 50f
+cw_vdd_sw vdd_sw vss 50f
+.ends
