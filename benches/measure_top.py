@@ -15,6 +15,10 @@ WINDOW_S = 20e-6
 MIN_RUN_S = 25e-6
 MIN_CLOCK_EDGES = 10
 STARTUP_AVERAGE_S = 1e-6
+# The start-up value is read from 5 us on, the start-up bias limit, so that the
+# precharge and the regulator's start-up kick of the first microseconds, which
+# can double the amplifier current, are left out.
+STARTUP_FROM_S = 5e-6
 RAILED_FRACTION = 0.8
 
 # XIN cycles are split at rising crossings of a moving mean about four
@@ -91,11 +95,13 @@ def window_mean(time, values, start, stop):
     return np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2) / (stop - start)
 
 
-def largest_running_mean(time, values, width):
-    """Largest mean of values over any window of the given width."""
+def largest_running_mean(time, values, width, earliest=None):
+    """Largest mean of values over any window of the given width that starts at earliest or later."""
+    if earliest is None:
+        earliest = time[0]
     area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
-    starts = np.concatenate((time, time - width))
-    starts = starts[(starts >= time[0]) & (starts + width <= time[-1])]
+    starts = np.concatenate((time, time - width, [earliest]))
+    starts = starts[(starts >= max(earliest, time[0])) & (starts + width <= time[-1])]
     if starts.size == 0:
         raise WaveError("run shorter than the start-up averaging window")
     return np.max((np.interp(starts + width, time, area) - np.interp(starts, time, area)) / width)
@@ -190,7 +196,8 @@ def measure(waves, vdd):
     figures["xin_cycles"] = window_amplitudes.size
 
     # A railed loop has a flat envelope without regulating, so it reads 100.
-    startup_iamp = largest_running_mean(time, waves["iamp"], STARTUP_AVERAGE_S)
+    startup_iamp = largest_running_mean(time, waves["iamp"], STARTUP_AVERAGE_S,
+                                        time[0] + STARTUP_FROM_S)
     if startup_iamp <= 0:
         raise WaveError("iamp is not positive, check the sign of the amplifier current")
     final_iamp = window_mean(time, waves["iamp"], start, stop)

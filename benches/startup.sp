@@ -34,11 +34,14 @@ let settle_us = (tlast - 1u)*1e6
 meas tran xout_final avg v(xout) from=18u to=20u
 meas tran imax max iamp from=18u to=20u
 meas tran imin min iamp from=18u to=20u
+meas tran ipeak max iamp from=1u to=20u
+let overshoot_pct = (ipeak/ifinal - 1)*100
 let drift_pct = (imax - imin)/ifinal*100
 let amp_ua = ifinal*1e6
 print amp_ua
 print settle_us
 print drift_pct
+print overshoot_pct
 print xout_final
 .endc
 .end

@@ -23,9 +23,9 @@ xcd vsense vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrsense vfilter vsense vss sky130_fd_pr__res_high_po w=0.35 l=430
 
 * filter
-* 200 kOhm and 1 pF: 0.2 us, 0.26 us with both passives high, within the 0.4 us that start-up allows
-xrf vgate vfilter vss sky130_fd_pr__res_high_po w=0.35 l=215
-xcf vfilter vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The sixteen gates below are the capacitor, about 3 pF, so 50 kOhm gives near 0.15 us and
+* 0.2 us with both passives high, within the 0.4 us that start-up allows.
+xrf vgate vfilter vss sky130_fd_pr__res_high_po w=0.35 l=54
 
 * ratioed transistor, K = 16 units
 * Sixteen separate units, so that mismatch is drawn for each. With two units on the diode side
@@ -50,13 +50,16 @@ xm3p vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8
 xrdeg vsource vss vss sky130_fd_pr__res_high_po w=1 l=43
 
 * start-up
-* A weak pull-up holds kick high while vfilter is near vss, and the kick pulls vbp down until the loop conducts.
-* xm4 matches the diode's density, so it sinks ten times the pull-up's 0.2 uA once the loop runs.
+* A weak pull-up holds kick high while vfilter is near vss, and the kick pulls vbp down until the
+* loop conducts. It must pull hard, because vbp carries 4 pF and the loop's own few uA would take
+* tens of us to bring it down. The amplifier therefore sees up to twice its current for the
+* first microsecond. xm4 matches the diode's density and ends the kick at about 40% of the
+* working current.
 * two in series because the model's bins end at L 20
 xp3a pullup vss vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp3b kick vss pullup vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm4 kick vfilter vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm5 vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm5 vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire estimates
 cw_vsense vsense vss 5f

@@ -199,10 +199,24 @@ def test_startup_iamp_is_a_one_microsecond_mean():
     # is 81% of that, so the loop is railed. Against the 250 uA sample it
     # would read 57% and pass.
     time = time_grid()
-    iamp = np.where((time > 2e-6) & (time < 2.5e-6), 250e-6, 100e-6)
+    iamp = np.where((time > 6e-6) & (time < 6.5e-6), 250e-6, 100e-6)
     iamp = np.where(time > 15e-6, 142e-6, iamp)
     figures = measure_top.measure(waves(time, iamp=iamp), VDD)
     assert figures["iamp_ratio_pct"] == pytest.approx(142 / 175 * 100, abs=0.2)
+    assert figures["envelope_ripple_pct"] == 100
+
+
+def test_startup_iamp_ignores_the_first_5_us():
+    # A 600 uA precharge overshoot before 5 us must not count: against the
+    # 300 uA that follows, 150 uA reads 50% and regulates. Taken from the
+    # overshoot it would read 25%, and a railed 300 uA would pass as 50%.
+    time = time_grid()
+    iamp = np.where(time < 4e-6, 600e-6, np.where(time < 12e-6, 300e-6, 150e-6))
+    figures = measure_top.measure(waves(time, iamp=iamp), VDD)
+    assert figures["iamp_ratio_pct"] == pytest.approx(50.0, abs=0.2)
+    railed = np.where(time < 4e-6, 600e-6, 300e-6)
+    figures = measure_top.measure(waves(time, iamp=railed), VDD)
+    assert figures["iamp_ratio_pct"] == pytest.approx(100.0, abs=0.2)
     assert figures["envelope_ripple_pct"] == 100
 
 

@@ -1,0 +1,35 @@
+# lemxtalclock
+CONFIG := signoff/lemxtalclock.toml
+COSIM := build/clock_qualifier_cosim.vvp
+export PYTHONDONTWRITEBYTECODE := 1
+
+.PHONY: all build test pytest signoff pending restart crossings clean
+
+# main job: the whole core at typical
+all: build
+	signoff sim $(CONFIG) top --corner tt
+
+build: $(COSIM)
+
+$(COSIM): rtl/clock_qualifier.sv benches/clock_qualifier_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $^
+
+# what CI runs
+test: build pytest signoff pending
+
+pytest:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+signoff: build
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
