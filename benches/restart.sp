@@ -1,0 +1,26 @@
+* lemxtalclock restart run: full-Q crystal still ringing at 100 mV when en rises
+
+.include $ROOT/benches/crystal.spice
+.include $ROOT/benches/top_harness.spice
+
+* crystal
+* The kick rings the motional arm at 10 ns, while powerdown still clamps the pins. The full-Q
+* arm's reactance is 50 times the top bench's, so 750 V leaves about 100 mV on xin.
+xcrystal xin xout crystal q=50000 kick_v=750 kick_t=10n
+
+.control
+set num_threads=1
+save v(xin) v(xout) v(clk_raw) v(clk_out) v(ready) i(vsupply) @m.xcore.xamplifier.xm1.msky130_fd_pr__nfet_01v8[id]
+tran 0.5n 250u
+let xin = v(xin)
+let xout = v(xout)
+let clk_raw = v(clk_raw)
+let clk_out = v(clk_out)
+let ready = v(ready)
+let isupply = -i(vsupply)
+let iamp = @m.xcore.xamplifier.xm1.msky130_fd_pr__nfet_01v8[id]
+set wr_singlescale
+set wr_vecnames
+wrdata top_waves.txt xin xout clk_raw clk_out ready isupply iamp
+.endc
+.end

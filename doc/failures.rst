@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Each note is a failure met while building the first cut, with its cause and the fix. The runs
+are signoff benches on the schematic unless a note says otherwise.
+
+Amplifier current rang at half the time step
+    The startup bench read a 17% spread over the last 2 us, because the ammeter current in the
+    amplifier's source alternated by 10 uA from one 2 ns step to the next. This is trapezoidal
+    ringing, not the circuit. Every bench now runs with ``method=gear`` from the ``[spice]``
+    options of the configuration, and the spread fell below 0.01%.
+
+Regulator did not regulate
+    With the sense and diode transistors at W/L 20 and 10 uA the pair ran in moderate inversion,
+    and 440 mV on xin cut the current by only a few percent, so the amplitude grew to 700 mV and
+    xout hit vss. The pair is now W/L 100 at 2.5 uA a side, in weak inversion, where the mean
+    current rises as I0(A/nUT), and the divider ratio went from 0.22 to 0.28.
+
+Amplifier mirror ran 45% high
+    The regulator's 4 um diode and the amplifier's 10 um fingers differ in width effects, so vbp
+    gave 526 uA instead of 360 uA. The amplifier PMOS is now 60 fingers of exactly the diode's
+    4 um.
+
+Start-up kick never let go
+    The start-up pull-up (0.4 uA) was stronger than the transistor meant to turn it off (W/L 8 at
+    the diode's gate voltage), so the kick kept pulling vbp and added 3.4 uA to the loop. That
+    transistor now matches the diode's density and sinks ten times the pull-up.
+
+Pull-up length out of the model's range
+    A single 50 um long PMOS found no model bin, since pfet_01v8 bins end at L = 20 um. The pull-up
+    is now two 20 um devices in series.
+
+Regulator filter slower than planned
+    The 200 kOhm filter drove the gates of sixteen ratioed units (about 3 pF) as well as its own
+    1 pF, so its time constant was near 0.8 us and the amplifier current overshot while vfilter
+    lagged. The filter is now 50 kOhm into those gates alone (about 0.15 us).
+
+Start-up either slow or overshooting
+    A kick into the diode side avoided the overshoot but took 12 us at tt and did not start at
+    ss_cold, because vbp carries 4 pF that the loop's own few uA cannot move quickly. The kick
+    pulls vbp again, with L = 4 um, and the amplifier sees up to twice its current for the first
+    microsecond. The top bench's railed rule therefore reads the start-up current from 5 us on.
+
+Co-simulation time reversal
+    With a 10 ps output delay on d_cosim, ngspice rejected steps that d_cosim had shortened for a
+    qualifier event, Icarus could not step back, and each of 107 such events voided the top run.
+    The qualifier's outputs now take 1 ns, more than the 0.5 ns analog step, and the run is clean.
+
+Icarus unknown test
+    Icarus 13 returned 1 from ``$isunknown`` on a concatenation of two known bits, so every sample
+    of the qualifier test read unknown. Each bit is now compared with 0 and 1 on its own.
+
+Supply current sign
+    ngspice gives a supply's current as negative, which would pass the 250 uA maximum at any
+    value. measure_top.py refuses a current that is not positive, and the deck writes the current
+    into the core.
