@@ -31,14 +31,15 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Full-Q restart from 100 mV, outside CI because it runs for about 10 minutes.
-# The deck is wrapped with the kit's typical models, as signoff would do at tt.
+# Full-Q restart from 100 mV, outside CI because it runs for about 25 minutes.
+# The deck is wrapped with the kit's typical models, as signoff would do at tt. It runs
+# trapezoidal: gear damps a full-Q crystal to about half its Q at a 0.5 ns step.
 RESTART := build/restart
 restart: build
 	mkdir -p $(RESTART)
 	{ echo "* lemxtalclock restart run at tt"; \
 	  echo ".lib $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
-	  echo ".temp 27"; echo ".param vdd=1.8"; echo ".option method=gear"; \
+	  echo ".temp 27"; echo ".param vdd=1.8"; echo ".option method=trap"; \
 	  for cell in amplifier regulator squarer ready_comparator powerdown; do echo ".include $(CURDIR)/cells/$$cell.spice"; done; \
 	  sed -e '1d' -e 's|\$$ROOT|$(CURDIR)|g' benches/restart.sp; } > $(RESTART)/run.sp
 	sed -e 's|\$$ROOT|$(CURDIR)|g' benches/top_harness.spice > $(RESTART)/top_harness.spice

@@ -11,7 +11,7 @@ xcrystal xin xout crystal q=50000 kick_v=750 kick_t=10n
 .control
 set num_threads=1
 save v(xin) v(xout) v(clk_raw) v(clk_out) v(ready) i(vsupply) @m.xcore.xamplifier.xm1.msky130_fd_pr__nfet_01v8[id]
-tran 0.5n 250u
+tran 0.5n 400u
 let xin = v(xin)
 let xout = v(xout)
 let clk_raw = v(clk_raw)

@@ -7,6 +7,8 @@
 * The kick rings the motional arm at 10 ns, while powerdown still clamps the pins; 30 V in
 * series with 248.7 fF leaves about 200 mV on xin once the precharge lets go.
 xcrystal xin xout crystal q=1000 kick_v=30 kick_t=10n
+* Gear integration at the 0.5 ns step damps the crystal as if it had 1 ohm more motional
+* resistance, 3% of the 40 ohm.
 
 .control
 set num_threads=1

@@ -54,3 +54,10 @@ Supply current sign
     ngspice gives a supply's current as negative, which would pass the 250 uA maximum at any
     value. measure_top.py refuses a current that is not positive, and the deck writes the current
     into the core.
+
+Gear integration damped the full-Q crystal
+    The first restart run grew from 94 to only 130 mV in 250 us, a third of the rate that the
+    negative resistance predicts. A crystal alone, rung and left to decay, showed why: at a 0.5 ns
+    step gear integration damps it as if Q were about 36,000, which adds some 55 ohm to the 40 ohm
+    motional resistance at full Q (about 1 ohm at Q = 1,000). The restart run now integrates
+    trapezoidally, which keeps the crystal's Q within 0.2% of a 0.1 ns reference.
