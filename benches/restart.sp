@@ -8,6 +8,10 @@
 * arm's reactance is 50 times the top bench's, so 750 V leaves about 100 mV on xin.
 xcrystal xin xout crystal q=50000 kick_v=750 kick_t=10n
 
+* Trapezoidal integration here, not the configuration's gear: at a 0.5 ns step gear damps a
+* full-Q crystal to about half its Q, while trap keeps it within 0.2% of a 0.1 ns reference.
+.option method=trap
+
 .control
 set num_threads=1
 save v(xin) v(xout) v(clk_raw) v(clk_out) v(ready) i(vsupply) @m.xcore.xamplifier.xm1.msky130_fd_pr__nfet_01v8[id]

@@ -28,8 +28,8 @@ First review
        0.2225 vdd and drives vb from a PMOS-input transconductor with a 0.25 uA tail, so the xout
        mean sits at 0.445 vdd (0.72 to 0.88 V). The servo crosses near 40 kHz, below its
        second pole (Rb with Cb, about 1 MHz).
-     - top bench prints xout_min_mv at every corner; startup bench prints the xout mean;
-       amplitude and run_current rows. A servo stability bench is not built yet (pending).
+     - servo bench (project rows servo_stability and xout_mean) at every corner; the top bench
+       prints xout_min_mv; amplitude and run_current rows.
    * - 2
      - Rb of 20 kOhm adds 14 ohm of loss, so the amplifier needs 171 to 195 uA and the total
        misses 250 uA.
@@ -97,22 +97,27 @@ Second reading
      - At ff, 85 C and 1.62 V a PTAT amplitude near 550 mV leaves no headroom for a loosely held
        xout mean, and no run sits at that crossing.
      - medium
-     - The servo holds the xout mean at 0.445 vdd, 0.72 V at 1.62 V, which keeps both margins
-       for amplitudes up to about 550 mV. The amplitude is still PTAT; a temperature-flat law is
-       not built.
-     - Crossing run of the top bench at ff, 85 C, 1.62 V (outside CI, see the README).
+     - Held. The servo holds the xout mean at 0.445 vdd (0.72 V at 1.62 V), but the amplitude is
+       PTAT: the crossing run of the top bench at ff, 85 C, 1.62 V gave 523 mV on xin and an xout
+       trough of 37 mV, and ff_hot gave 69 mV, below the plan's 0.15 V. A temperature-flat
+       amplitude law is not built.
+     - Still open: the crossing run (outside CI, see the README), the top bench's xout_min_mv at
+       ff_hot, and the pending row xout_headroom.
    * - 2
      - After a short power-down the full-Q crystal still rings near 100 mV, and the precharge step
        on xin can make the detector assert ready before the amplitude is real.
      - high
      - Powerdown raises arm a second delay after the precharge, and the comparator drives ready
        low while arm is low.
-     - top bench (ready_trip_mv); a full-Q restart run from 100 mV is not built yet (pending).
+     - restart bench, a full-Q crystal ringing at 94 mV when en rises, 400 us at tt (project rows
+       restart_ready and restart_ready_once); ready_held_low on the ready_trip bench at every
+       corner.
    * - 3
      - The top bench cannot tell a comparator that trips at 50 mV or is stuck high.
      - high
      - A ready_trip bench ramps a 16 MHz XIN sine from 0 to 300 mV and back.
-     - Project rows ready_trip (180 to 220 mV) and ready_hysteresis (10 to 60 mV) at every corner.
+     - Project rows ready_trip (180 to 220 mV), ready_hysteresis (10 to 60 mV) and
+       ready_held_low (ready stays low while arm is low) at every corner.
    * - 4
      - Amplitude and running current are never measured on the extracted layout.
      - medium

@@ -61,3 +61,16 @@ Gear integration damped the full-Q crystal
     step gear integration damps it as if Q were about 36,000, which adds some 55 ohm to the 40 ohm
     motional resistance at full Q (about 1 ohm at Q = 1,000). The restart run now integrates
     trapezoidally, which keeps the crystal's Q within 0.2% of a 0.1 ns reference.
+
+Ready trip lagged the ramp
+    The comparator's second stage first had a gate sized for the output load. Its Miller
+    capacitance slowed the first stage, and on the ready_trip bench's 5 mV/us ramp the trip came
+    6 mV late. The second stage is now a small W/L 2/0.5 device, and the output inverters carry
+    the load.
+
+Plan's headroom missed at ff_hot and at a crossing
+    The top bench at ff, 85 C and 1.62 V gave 523 mV on xin and an xout trough of 37 mV, and at
+    ff_hot itself 544 mV and 69 mV, both below the plan's 0.15 V. The Vittoz amplitude rises with
+    absolute temperature, and at these amplitudes the xout mean also sits 50 to 150 mV below the
+    servo's 0.445 vdd, for a reason not yet analysed. No fix is built yet. A temperature-flat
+    amplitude law is the cause to address, and the case stays in ``signoff/pending``.
