@@ -15,16 +15,19 @@ xp3 vdd_sw enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.44 p
 
 * off-state clamps
 xp4 vbp enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 xin enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xin swings below vss at ff_hot, where any nfet on it conducts with its gate at vss, so this
+* clamp is minimal
+xm3 xin enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm4 xout enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6 clk_raw enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7 ready enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge delay
-* 500 kOhm and 3 pF cross vdd/2 about 1 us after en. The reset transistor empties the capacitor
+* 1 MOhm and 3 pF cross vdd/2 about 1.75 us after en, long enough for the weak switches below
+* at ss_cold, where the regulator takes about 1 us to start. The reset transistor empties the capacitor
 * at once when en falls, so that a short low pulse on en still gives a whole precharge.
-xr1 enbuf delay vss sky130_fd_pr__res_high_po w=0.35 l=538
+xr1 enbuf delay vss sky130_fd_pr__res_high_po w=0.35 l=1076
 xc1 delay vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xm8 delay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp5 delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,8 +44,14 @@ xm12 pre preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * precharge switches
 * xin to xout makes the sustaining transistor a diode, and vb to xin shorts Rb, so the gate
 * lands on its bias at once instead of through the slow Rb*C3 pole.
-xm13 xin pre xout vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm14 vb pre xin vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Small and long on purpose: with xin 0.38 V below vss at ff_hot, the first cut's 4/0.15 switch
+* fed 0.28 uA into xin, more than the servo's tail, and the xout mean fell by 145 mV.
+xm13 xin pre xout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm14 vb pre xin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The pfets carry the precharge while the start-up kick lifts xout toward vdd at ss_cold, where
+* the small nfets alone took 5.7 us to settle. Off, their gates sit at vdd, above any pin voltage.
+xp13 xin preb xout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+xp14 vb preb xin vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ready arming delay
 * A second 1 us stage after the precharge delay: ready stays low until the bias and the

@@ -40,7 +40,7 @@ First review
      - The amplifier's DC loop has its slow pole near Rb times C3 (about 1 us at 150 kOhm), so the
        bias can miss 5 us without help.
      - medium
-     - For about 1 us after en the precharge shorts xin to xout and vb to xin, so the gate starts
+     - For 1.5 to 2.1 us after en the precharge shorts xin to xout and vb to xin, so the gate starts
        at its bias.
      - startup_bias row at every corner.
    * - 4
@@ -97,12 +97,12 @@ Second reading
      - At ff, 85 C and 1.62 V a PTAT amplitude near 550 mV leaves no headroom for a loosely held
        xout mean, and no run sits at that crossing.
      - medium
-     - Held. The servo holds the xout mean at 0.445 vdd (0.72 V at 1.62 V), but the amplitude is
-       PTAT: the crossing run of the top bench at ff, 85 C, 1.62 V gave 523 mV on xin and an xout
-       trough of 37 mV, and ff_hot gave 69 mV, below the plan's 0.15 V. A temperature-flat
-       amplitude law is not built.
-     - Still open: the crossing run (outside CI, see the README), the top bench's xout_min_mv at
-       ff_hot, and the pending row xout_headroom.
+     - Held. The amplitude is PTAT. The crossing run of the top bench at ff, 85 C, 1.62 V gave
+       528 mV on xin and an xout trough of 66 mV, below the plan's 0.15 V. At ff_hot the trough
+       was first 69 mV as well, because the precharge switches fed xin below vss and railed the
+       servo; smaller switches moved it to 194 mV. A temperature-flat amplitude law is not built.
+     - Still open: project row xout_trough (top bench at 1.62 V at every corner, at least
+       150 mV), listed in the pending list with its 65.9 mV at ff_hot.
    * - 2
      - After a short power-down the full-Q crystal still rings near 100 mV, and the precharge step
        on xin can make the detector assert ready before the amplitude is real.

@@ -68,9 +68,20 @@ Ready trip lagged the ramp
     6 mV late. The second stage is now a small W/L 2/0.5 device, and the output inverters carry
     the load.
 
-Plan's headroom missed at ff_hot and at a crossing
-    The top bench at ff, 85 C and 1.62 V gave 523 mV on xin and an xout trough of 37 mV, and at
-    ff_hot itself 544 mV and 69 mV, both below the plan's 0.15 V. The Vittoz amplitude rises with
-    absolute temperature, and at these amplitudes the xout mean also sits 50 to 150 mV below the
-    servo's 0.445 vdd, for a reason not yet analysed. No fix is built yet. A temperature-flat
-    amplitude law is the cause to address, and the case stays in ``signoff/pending``.
+Precharge switches fed xin below vss
+    At ff_hot the xout mean sat at 736 mV instead of 881 mV, and its trough at 69 mV. xin swings
+    0.38 V below vss there, and every nfet on xin with its gate at vss then conducts. The 4/0.15
+    precharge switch from xout fed 0.28 uA into xin, more than the servo's 0.2 uA tail can
+    return through Rb, so the servo railed. The precharge switches are now 0.42/0.5 nfets with
+    pfets beside them (gates at vdd when off), the xin clamp is 0.42/1, and the precharge lasts
+    1.75 us instead of 1 us so that the weak switches finish at ss_cold. The xout mean at ff_hot
+    rose to 860 mV and the trough to 194 mV. The planted precharge fault, which had killed the
+    negative resistance through the strong switch, now shows as an xout mean near 650 mV, and
+    its entry names the xout_mean row.
+
+Plan's headroom missed at a crossing
+    The top bench at ff, 85 C and 1.62 V gives 528 mV on xin and an xout trough of 66 mV, below
+    the plan's 0.15 V, while the crest leaves 0.35 V. The Vittoz amplitude rises with absolute
+    temperature, and at 1.62 V the two margins together leave room for about 500 mV. No fix is
+    built yet. A temperature-flat amplitude law is the cause to address. The project row
+    xout_trough holds the case, and it stays in ``signoff/pending``.

@@ -26,42 +26,43 @@ runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA
 Every figure below comes from a signoff bench on the schematic (transistors with junction
 areas and estimated wire loads), not yet from an extracted layout: no block is drawn yet. Unless
 a line says otherwise, the run is `signoff run signoff/lemxtalclock.toml` of 2026-12-24, whose
-per-corner values it leaves in `spec/values.csv`. Limits marked "project" are this project's own
+per-corner values it leaves in `spec/values.csv`. The xout trough at 1.62 V comes from
+`signoff sim signoff/lemxtalclock.toml top --corner CORNER --at vdd=1.62` on the same day. Limits marked "project" are this project's own
 rows; the others are the specification's.
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
 | negative resistance at 16 MHz, start-up bias | at least 200 ohm | 326.2 | 284.3 | 354.0 | negres | schematic |
-| amplifier bias within 5% after enable | at most 5 us | 2.04 | 2.63 | 1.53 | startup | schematic |
+| amplifier bias within 5% after enable | at most 5 us | 2.04 | 2.64 | 1.55 | startup | schematic |
 | qualified clock frequency, Q = 1,000 crystal | 15.9 to 16.3 MHz | 16.097 | 16.096 | 16.097 | top | schematic |
-| steady XIN amplitude, peak | 300 to 600 mV | 428.0 | 315.0 | 544.1 | top | schematic |
-| envelope ripple over the last 20 us | at most 5% | 0.0012 | 0.0030 | 0.0015 | top | schematic |
-| running supply current, regulated | at most 250 uA at tt | 170.7 | 116.2 (no limit) | 264.6 (no limit) | top | schematic |
+| steady XIN amplitude, peak | 300 to 600 mV | 428.0 | 315.0 | 547.0 | top | schematic |
+| envelope ripple over the last 20 us | at most 5% | 0.0014 | 0.0028 | 0.0012 | top | schematic |
+| running supply current, regulated | at most 250 uA at tt | 170.8 | 116.2 (no limit) | 262.3 (no limit) | top | schematic |
 | duty cycle at 300 mV, untrimmed | 45 to 55% | 49.42 | 48.62 | 49.73 | squarer | schematic |
 | duty cycle over 30 fixed-seed mismatch samples, least to greatest | 45 to 55% | 49.02 to 49.92 | 48.22 to 49.21 | 49.28 to 50.29 | squarer | schematic |
 | power-down supply current | at most 0.5 uA at ff_hot | not run | not run | 0.204 | powerdown | schematic |
-| xout servo undershoot after a 2 uA step (project) | at most 20% | 1.52 | 0.42 | 0.86 | servo | schematic |
+| xout servo undershoot after a 2 uA step (project) | at most 20% | 1.53 | 0.42 | 0.87 | servo | schematic |
 | xout mean at start-up bias (project) | 700 to 900 mV | 804.0 | 723.8 | 884.4 | servo | schematic |
 | ready trip on a slow 16 MHz ramp (project) | 180 to 220 mV | 199.4 | 194.4 | 202.1 | ready_trip | schematic |
 | ready hysteresis (project) | 10 to 60 mV | 35.8 | 27.8 | 38.7 | ready_trip | schematic |
 | ready high while arm is low (project) | 0 | 0 | 0 | 0 | ready_trip | schematic |
 | XIN peak when ready first rises, full-Q restart from 100 mV (project) | 180 to 220 mV at tt | 190.5 | not run | not run | restart | schematic |
 | rises of ready in the restart run (project) | exactly 1 at tt | 1 | not run | not run | restart | schematic |
-| for information: XIN peak when ready rises in the top run | none | 207.8 | 196.8 | 201.7 | top | schematic |
-| for information: xout trough over the last 20 us | none (plan: at least 150 mV) | 279.6 | 340.1 | 69.3 | top | schematic |
+| for information: XIN peak when ready rises in the top run | none | 220.0 | 203.1 | 209.2 | top | schematic |
+| xout trough over the last 20 us at 1.62 V (project) | at least 150 mV | 209.9 | 340.1 | 65.9, not met | top | schematic |
+| for information: xout trough over the last 20 us at the corner's own supply | none | 279.7 | 340.1 | 194.0 | top | schematic |
 
 The rows of the model (time to clock, model agreement, the phase-noise floor), the logic bench and
 the logic flow are not built yet, and stand in `signoff/pending`.
 
-### Runs outside CI
+### Headroom at low supply
 
-| run | what it gave | source |
-|---|---|---|
-| `signoff sim signoff/lemxtalclock.toml top --corner ff_hot --at vdd=1.62`, the crossing of fast transistors at 85 C and low supply | clk 16.097 MHz, XIN 523.1 mV, ripple 0.0025%, 214.8 uA, ready at 217.4 mV, xout trough 36.8 mV | schematic |
+The project's xout_trough row runs the top bench at 1.62 V at every corner, so its ff_hot run is
+the crossing of fast transistors at 85 C and low supply. There XIN reaches 528 mV and xout swings
+from 65.9 to 1271 mV around a 701 mV mean. The crest keeps 0.35 V below vdd, but the trough misses
+the plan's 0.15 V, because the amplitude is PTAT and 1.62 V leaves room for only about 500 mV.
+The row is listed in `signoff/pending` with that figure.
 
-The plan asks for an xout trough of at least 0.15 V. The amplitude is PTAT, and at ff_hot (69 mV)
-and at the crossing above (37 mV) it leaves less, so that promise is missed and listed in
-`signoff/pending` (xout_headroom).
 The other crossings (ss at 85 C, ff at -40 C and 1.62 V, typical transistors with both passive
 extremes) are not run yet, and are listed too.
 
@@ -87,16 +88,17 @@ every part not built yet, with its reason.
 
 Inside the core, `clk_raw` and `ready` go to the qualifier, `vdd_sw` is the supply that powerdown
 switches for the squarer, the comparator and the servo reference, and `arm` (from powerdown) lets
-ready rise only about 2 us after en, once the bias and the detector have settled.
+ready rise only 2.2 to 3.2 us after en (2.6 us at tt), once the bias and the detector have
+settled.
 
 ## Operation
 
 When en rises, the regulator starts at zero amplitude and gives the amplifier its largest
-current, near 290 uA at tt. For about 1 us the precharge shorts xin to xout and Rb, so the gate
+current, near 290 uA at tt. For 1.5 to 2.1 us (1.75 us at tt) the precharge shorts xin to xout and Rb, so the gate
 lands on its bias at once. The amplitude then grows, the sense transistor's mean current rises
 with it, and the loop cuts the amplifier current until the amplitude settles. A slow servo holds
-the xout mean near 0.445 vdd, so the drain keeps its headroom at tt and ss_cold (at ff_hot it
-sits lower, see the results). ready rises
+the xout mean near 0.445 vdd, so the drain keeps its headroom, except at fast, hot and 1.62 V
+(see Headroom at low supply). ready rises
 when the detected XIN peak passes vref, and the qualifier counts 16 << count_select cycles of
 clk_raw before it lets clk_out through on a low phase. With en low, vbp is held at vdd, xin, xout,
 clk_raw and ready are held at vss, and vdd_sw is off.
