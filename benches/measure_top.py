@@ -78,9 +78,14 @@ def read_waves(path):
     return {name: values[keep] for name, values in waves.items()}
 
 
+def cumulative_area(time, values):
+    """Trapezoid integral of values from the first sample to each sample."""
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+
+
 def running_mean(time, values, width):
     """Centred time-weighted mean over width, narrowed at the ends of the run."""
-    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    area = cumulative_area(time, values)
     low = np.maximum(time - width / 2, time[0])
     high = np.minimum(time + width / 2, time[-1])
     return (np.interp(high, time, area) - np.interp(low, time, area)) / (high - low)
@@ -99,7 +104,7 @@ def largest_running_mean(time, values, width, earliest=None):
     """Largest mean of values over any window of the given width that starts at earliest or later."""
     if earliest is None:
         earliest = time[0]
-    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    area = cumulative_area(time, values)
     starts = np.concatenate((time, time - width, [earliest]))
     starts = starts[(starts >= max(earliest, time[0])) & (starts + width <= time[-1])]
     if starts.size == 0:
