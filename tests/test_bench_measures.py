@@ -1,0 +1,284 @@
+"""Known-answer runs of the measurement blocks of the squarer, servo, startup, powerdown and
+ready_trip benches. Each bench's own .control block runs in ngspice on ideal sources whose
+figures are known, in place of the transistors."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+# A hang guard only; the decks end on their own tran stop time.
+HANG_GUARD_S = 300
+
+VDD = 1.8
+PERIOD = 62.5e-9
+
+
+def control_block(bench):
+    text = (BENCHES / bench).read_text()
+    start = text.index("\n.control")
+    stop = text.index("\n.endc", start)
+    return text[start + 1:stop + len("\n.endc")] + "\n"
+
+
+def run_deck(tmp_path, text):
+    """Run a deck in ngspice and return its figures and its errors, a non-zero exit among them.
+    signoff voids a run with any error, so a known-answer case must show none."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=HANG_GUARD_S)
+    log = run.stdout + run.stderr
+    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if run.returncode != 0:
+        errors.append(f"ngspice exited with {run.returncode}")
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures, errors
+
+
+def run_clean(tmp_path, text):
+    figures, errors = run_deck(tmp_path, text)
+    assert not errors, "\n".join(errors)
+    return figures
+
+
+def pulse(name, node, delay, high, period=PERIOD, low=0.0, top=VDD, edge=0.1e-9):
+    """PULSE source whose level is above mid-swing for exactly `high` seconds a period."""
+    width = high - edge
+    return f"{name} {node} 0 pulse({low} {top} {delay} {edge} {edge} {width} {period})\n"
+
+
+# squarer
+
+def squarer_deck(clk_raw, clk_low, load_ohm=18e3):
+    return ("squarer measurement check\n"
+            f"vdd vdd 0 {VDD}\n"
+            f"vswitch switch_in 0 {VDD}\n"
+            f"rload switch_in 0 {load_ohm}\n"
+            + clk_raw + clk_low + control_block("squarer.sp") + ".end\n")
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_squarer_duty_known(tmp_path, duty):
+    figures = run_clean(tmp_path, squarer_deck(
+        pulse("vclk", "clk_raw", 1.01e-6, duty * PERIOD),
+        pulse("vlow", "clk_low", 1.01e-6, 0.5 * PERIOD)))
+    assert figures["duty_pct"] == pytest.approx(100 * duty, abs=0.05)
+    assert figures["duty_edges"] == 41
+    assert figures["squarer_ua"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["square_100mv_ok"] == 1
+
+
+def test_squarer_missing_cycle_reads_zero(tmp_path):
+    gated = (pulse("vclock", "clock", 1.01e-6, 0.5 * PERIOD)
+             + f"vgate gate 0 pwl(0 1 2.5u 1 2.5001u 0 2.6u 0 2.6001u 1)\n"
+             "bclk clk_raw 0 v=v(clock)*v(gate)\n")
+    figures = run_clean(tmp_path, squarer_deck(gated, pulse("vlow", "clk_low", 1.01e-6, 0.5 * PERIOD)))
+    assert figures["duty_pct"] == 0
+
+
+def test_squarer_partial_swing_fails(tmp_path):
+    # The swing meas finds no crossing and errs, which voids the run under signoff too.
+    figures, errors = run_deck(tmp_path, squarer_deck(
+        pulse("vclk", "clk_raw", 1.01e-6, 0.5 * PERIOD),
+        pulse("vlow", "clk_low", 1.01e-6, 0.5 * PERIOD, low=0.3, top=1.5)))
+    assert errors
+    assert figures["square_100mv_ok"] == 0
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_squarer_missing_node_is_an_error(tmp_path):
+    figures, errors = run_deck(tmp_path, squarer_deck(pulse("vclk", "clk_raw", 1.01e-6, 0.5 * PERIOD), ""))
+    assert errors
+    assert figures.get("square_100mv_ok", 0) == 0
+
+
+# servo
+
+def servo_response(sign, time):
+    after = np.clip(time - 30e-6, 0.0, None)
+    return 0.8 + sign * (time > 30e-6) * 0.01 * np.exp(-after / 3e-6) * np.sin(2 * math.pi * 1e5 * after)
+
+
+def servo_deck(sign):
+    return ("servo measurement check\n"
+            f"bxout xout 0 v=0.8 + {sign}*(time>30u)*0.01*exp(-(time-30u)/3u)*sin(6.283185307e5*(time-30u))\n"
+            + control_block("servo.sp") + ".end\n")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_servo_ringing_known(tmp_path, sign):
+    time = np.linspace(30e-6, 60e-6, 600001)
+    xout = servo_response(sign, time)
+    after = xout[time >= 56e-6].mean()
+    expected = -(xout - after).min() / (xout - after).max() * 100
+    figures = run_clean(tmp_path, servo_deck(sign))
+    assert figures["xout_before_mv"] == pytest.approx(800.0, abs=1e-3)
+    assert figures["servo_ringing_pct"] == pytest.approx(expected, rel=0.01)
+    # undershoot first reads far above the 20% limit
+    if sign < 0:
+        assert figures["servo_ringing_pct"] > 100
+
+
+def test_servo_missing_node_is_an_error(tmp_path):
+    figures, errors = run_deck(tmp_path, "servo measurement check\nbx other 0 v=0.8\nrx other 0 1k\n"
+                               + control_block("servo.sp") + ".end\n")
+    assert errors
+    assert "servo_ringing_pct" not in figures
+
+
+# startup
+
+def startup_deck(current):
+    return ("startup measurement check\n"
+            f"vsupply vdd 0 {VDD}\n"
+            f"bamp vdd amp_vss i={current}\n"
+            "vamp amp_vss 0 0\n"
+            "vxout xout 0 0.8\n"
+            + control_block("startup.sp") + ".end\n")
+
+
+@pytest.mark.parametrize("sign", ["+", "-"])
+def test_startup_settle_known(tmp_path, sign):
+    # 50% away from 200 uA at en, decaying with 1 us: within 5% after ln(10) us
+    figures = run_clean(tmp_path, startup_deck(
+        f"(time>1u)*200u*(1 {sign} 0.5*exp(-(time-1u)/1u))"))
+    assert figures["settle_us"] == pytest.approx(math.log(10), abs=0.01)
+    assert figures["amp_ua"] == pytest.approx(200.0, rel=1e-4)
+    assert figures["xout_final"] == pytest.approx(0.8)
+
+
+def test_startup_never_settling_reads_late(tmp_path):
+    figures = run_clean(tmp_path, startup_deck(
+        "(time>1u)*200u*(1 + 0.1*sin(6.283185307e6*time))"))
+    assert figures["settle_us"] > 15
+
+
+# powerdown
+
+def powerdown_deck(load_ohm):
+    return ("powerdown measurement check\n"
+            f"vsupply vdd 0 {VDD}\n"
+            f"rload vdd 0 {load_ohm}\n"
+            "vclk clk_raw 0 0\nvready ready 0 0\nvxin xin 0 0\nvxout xout 0 0\n"
+            + control_block("powerdown.sp") + ".end\n")
+
+
+def test_powerdown_current_known(tmp_path):
+    figures = run_clean(tmp_path, powerdown_deck(6e6))
+    assert figures["ipd_ua"] == pytest.approx(0.3, rel=1e-4)
+
+
+def test_powerdown_missing_node_is_an_error(tmp_path):
+    figures, errors = run_deck(tmp_path, "powerdown measurement check\n"
+                               f"vsupply vdd 0 {VDD}\nrload vdd 0 6meg\n"
+                               + control_block("powerdown.sp") + ".end\n")
+    assert errors
+
+
+# ready_trip
+
+READY_STUB = """.subckt ready_comparator xin vref arm ready vdd_sw vss
+rin xin vss 1meg
+rvpk vpk vss 1k
+rvpr vpr vss 1k
+vready ready vss pwl({points})
+.ends ready_comparator
+"""
+
+
+def envelope_gain():
+    return 1 / math.sqrt(1 + (2 * math.pi * 16e6 * 50 * 23e-12) ** 2)
+
+
+def ready_deck(points, stub=READY_STUB):
+    """The ready_trip bench with an ideal comparator whose ready follows `points`."""
+    text = (BENCHES / "ready_trip.sp").read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".include"):
+            continue
+        if line.startswith("xload "):
+            line = "cload ready 0 5f"
+        if line.strip() == ".end":
+            lines.append(stub.format(points=" ".join(f"{t} {v}" for t, v in points)))
+        lines.append(line)
+    lines.insert(1, f".param vdd={VDD}")
+    return "\n".join(lines) + "\n"
+
+
+def up_time(level):
+    # the bench's envelope: 0 at 5 us, 0.3 at 65 us, back to 0 at 125 us
+    return 5e-6 + 60e-6 * level / 0.3
+
+
+def down_time(level):
+    return 125e-6 - 60e-6 * level / 0.3
+
+
+def edges(*changes):
+    points = [(0, 0)]
+    level = 0
+    for time in changes:
+        points += [(time, level), (time + 1e-9, VDD - level)]
+        level = VDD - level
+    points.append((130e-6, level))
+    return points
+
+
+def test_ready_trip_known(tmp_path):
+    figures = run_clean(tmp_path, ready_deck(edges(up_time(0.15), down_time(0.12))))
+    gain = envelope_gain()
+    assert figures["ready_trip_mv"] == pytest.approx(150 * gain, abs=0.1)
+    assert figures["ready_fall_mv"] == pytest.approx(120 * gain, abs=0.1)
+    assert figures["ready_hyst_mv"] == pytest.approx(30 * gain, abs=0.2)
+    assert figures["ready_rises"] == 1
+    assert figures["ready_falls"] == 1
+    assert figures["ready_early"] == 0
+
+
+def test_ready_hysteresis_sign(tmp_path):
+    # falling trip above the rising one reads negative, below the 10 mV minimum
+    figures = run_clean(tmp_path, ready_deck(edges(up_time(0.12), down_time(0.15))))
+    assert figures["ready_hyst_mv"] == pytest.approx(-30 * envelope_gain(), abs=0.2)
+
+
+def test_ready_rising_on_the_way_down_is_no_trip(tmp_path):
+    figures = run_clean(tmp_path, ready_deck(edges(down_time(0.2), down_time(0.1))))
+    assert figures["ready_trip_mv"] == 9999
+
+
+def test_ready_stuck_high_reads_zero_trip(tmp_path):
+    # high from the moment arm rises, at zero amplitude
+    figures = run_clean(tmp_path, ready_deck(edges(3.01e-6)))
+    assert figures["ready_trip_mv"] == pytest.approx(0, abs=0.1)
+
+
+def test_ready_before_arm_is_early(tmp_path):
+    figures = run_clean(tmp_path, ready_deck(edges(2e-6, 2.5e-6, up_time(0.15), down_time(0.12))))
+    assert figures["ready_early"] == 1
+    assert figures["ready_hyst_mv"] == -9999
+
+
+def test_ready_missing_node_is_an_error(tmp_path):
+    stub = READY_STUB.replace("rvpk vpk vss 1k\n", "")
+    figures, errors = run_deck(tmp_path, ready_deck(edges(up_time(0.15), down_time(0.12)), stub=stub))
+    assert errors
+    assert "detector_settle_us" not in figures
