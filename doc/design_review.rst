@@ -5,7 +5,8 @@ The plan was reviewed by reading and hand calculation before any circuit was dra
 reading of the plan and the specification added five cases. Each finding below was worked as a
 concrete failing case. The table keeps the case, how bad it would have been, what we changed
 and which run now covers it. Runs named here are signoff benches; a finding whose part is not
-built yet says so.
+built yet says so. Figures in the failing cases are hand calculations from the review, and
+measured figures come from the named bench on the schematic.
 
 First review
 ------------

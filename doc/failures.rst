@@ -69,13 +69,15 @@ Ready trip lagged the ramp
     the load.
 
 Precharge switches fed xin below vss
-    At ff_hot the xout mean sat at 736 mV instead of 881 mV, and its trough at 69 mV. xin swings
-    0.38 V below vss there, and every nfet on xin with its gate at vss then conducts. The 4/0.15
-    precharge switch from xout fed 0.28 uA into xin, more than the servo's 0.2 uA tail can
+    In the top bench at ff_hot the xout mean sat at 736 mV instead of 881 mV, and its trough at
+    69 mV. xin swings 0.38 V below vss there, and every nfet on xin with its gate at vss then
+    conducts. A copy of the top bench that also saved vb and the switch currents showed the 4/0.15
+    precharge switch from xout feeding 0.28 uA into xin, more than the servo's 0.2 uA tail can
     return through Rb, so the servo railed. The precharge switches are now 0.42/0.5 nfets with
     pfets beside them (gates at vdd when off), the xin clamp is 0.42/1, and the precharge lasts
-    1.75 us instead of 1 us so that the weak switches finish at ss_cold. The xout mean at ff_hot
-    rose to 860 mV and the trough to 194 mV. The planted precharge fault, which had killed the
+    1.75 us instead of 1 us so that the weak switches finish at ss_cold (nfets alone gave 5.7 us
+    on the startup bench there). In the top bench at ff_hot the xout mean rose to 860 mV and the
+    trough to 194 mV. The planted precharge fault, which had killed the
     negative resistance through the strong switch, now shows as an xout mean near 650 mV, and
     its entry names the xout_mean row.
 

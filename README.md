@@ -2,8 +2,8 @@
 
 lemxtalclock is a 16 MHz Pierce crystal-oscillator hard macro for a microcontroller on SKY130.
 A single NMOS sustains the crystal, a Vittoz regulator trims its current so that the amplitude
-settles near 430 mV, a self-biased inverter squares the XIN sine, and a SystemVerilog qualifier
-releases the clock only after the amplitude has been good for a programmed number of cycles. It
+settles near 430 mV at tt (top bench, schematic), a self-biased inverter squares the XIN sine,
+and a SystemVerilog qualifier releases the clock only after the amplitude has been good for a programmed number of cycles. It
 runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA.
 
 ```
@@ -27,8 +27,9 @@ Every figure below comes from a signoff bench on the schematic (transistors with
 areas and estimated wire loads), not yet from an extracted layout: no block is drawn yet. Unless
 a line says otherwise, the run is `signoff run signoff/lemxtalclock.toml` of 2026-12-24, whose
 per-corner values it leaves in `spec/values.csv`. The xout trough at 1.62 V comes from
-`signoff sim signoff/lemxtalclock.toml top --corner CORNER --at vdd=1.62` on the same day. Limits marked "project" are this project's own
-rows; the others are the specification's.
+`signoff sim signoff/lemxtalclock.toml top --corner CORNER --at vdd=1.62` on the same day, and
+the final CI run gave the same values. Limits marked "project" are this project's own rows; the
+others are the specification's.
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 |---|---|---|---|---|---|---|
@@ -89,12 +90,14 @@ every part not built yet, with its reason.
 Inside the core, `clk_raw` and `ready` go to the qualifier, `vdd_sw` is the supply that powerdown
 switches for the squarer, the comparator and the servo reference, and `arm` (from powerdown) lets
 ready rise only 2.2 to 3.2 us after en (2.6 us at tt), once the bias and the detector have
-settled.
+settled. These times, and the precharge times below, come from a copy of the startup bench that
+also saved arm and the precharge gate, run at each corner on the schematic.
 
 ## Operation
 
 When en rises, the regulator starts at zero amplitude and gives the amplifier its largest
-current, near 290 uA at tt. For 1.5 to 2.1 us (1.75 us at tt) the precharge shorts xin to xout and Rb, so the gate
+current (289 uA at tt on the startup bench). For 1.5 to 2.1 us (1.75 us at tt) the precharge
+shorts xin to xout and Rb, so the gate
 lands on its bias at once. The amplitude then grows, the sense transistor's mean current rises
 with it, and the loop cuts the amplifier current until the amplitude settles. A slow servo holds
 the xout mean near 0.445 vdd, so the drain keeps its headroom, except at fast, hot and 1.62 V
