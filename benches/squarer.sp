@@ -2,7 +2,7 @@ Squarer duty cycle at 300 mV and full swing at 100 mV
 
 * The qualifier's input cells load clk_raw. signoff drops this include and supplies the
 * standard cells itself, and the line is kept for runs outside signoff.
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 * vdd_sw ramps up at t = 0 through an estimated 20 Ohm of power switch, so the bias starts from 0 V
