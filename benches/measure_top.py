@@ -229,11 +229,24 @@ def measure(waves, vdd):
     figures["ready_trip_mv"] = trip
     figures["ready_rises"] = rises.size
 
+    # envelope overshoot after the kick, cycles from 5 us on
+    settled = cycle_starts[:-1] >= time[0] + STARTUP_FROM_S
+    if not np.any(settled):
+        raise WaveError("no whole XIN cycle after 5 us")
+    figures["envelope_overshoot_pct"] = (amplitudes[settled].max() / peak - 1) * 100
+
     # headroom
-    inside = (time >= start) & (time <= stop)
-    figures["xout_min_mv"] = min(waves["xout"][inside].min(),
-                                 np.interp(start, time, waves["xout"])) * 1e3
+    figures["xout_min_mv"] = window_extreme(time, waves["xout"], start, stop, np.min) * 1e3
+    figures["xout_crest_margin_mv"] = (vdd - window_extreme(time, waves["xout"], start, stop,
+                                                            np.max)) * 1e3
+    figures["xin_min_mv"] = window_extreme(time, waves["xin"], start, stop, np.min) * 1e3
     return figures
+
+
+def window_extreme(time, values, start, stop, pick):
+    """Smallest or largest value over [start, stop], the interpolated start included."""
+    inside = (time >= start) & (time <= stop)
+    return pick(np.concatenate((values[inside], [np.interp(start, time, values)])))
 
 
 def format_figure(value):

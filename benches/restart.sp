@@ -3,6 +3,9 @@
 .include $ROOT/benches/crystal.spice
 .include $ROOT/benches/top_harness.spice
 
+* reference
+vref_source vref_source 0 0.2
+
 * crystal
 * The kick rings the motional arm at 10 ns, while powerdown still clamps the pins. The full-Q
 * arm's reactance is 50 times the top bench's, so 750 V leaves about 100 mV on xin.

@@ -6,10 +6,14 @@
 vsupply vdd 0 {vdd}
 ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_source en 1k
+vref_source vref_source 0 0.2
+rref vref_source vref 10k
+* the ready comparator's 1 pF on vref
+cref vref 0 1p
 
 * regulator, amplifier and powerdown as in the core
 xamplifier xin xout vb vbp vdd vdd_sw 0 amplifier
-xregulator xin vbp vdd vdd_sw 0 regulator
+xregulator xin vref vbp vdd vdd_sw 0 regulator
 xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
 cclk clk_raw 0 5f
 cready ready 0 5f

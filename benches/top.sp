@@ -3,6 +3,9 @@
 .include $ROOT/benches/crystal.spice
 .include $ROOT/benches/top_harness.spice
 
+* reference
+vref_source vref_source 0 0.2
+
 * crystal
 * The kick rings the motional arm at 10 ns, while powerdown still clamps the pins; 30 V in
 * series with 248.7 fF leaves about 200 mV on xin once the precharge lets go.

@@ -2,11 +2,12 @@
 
 .include $ROOT/cells/xtal_core.spice
 
-* supply, enable and reference
+* supply and enable
 vsupply vdd 0 {vdd}
 ven en_source 0 pwl(0 0 100n 0 101n {vdd})
 ren en_source en 1k
-vref_source vref_source 0 0.2
+
+* reference through its pin resistance, the source itself in each deck
 rref vref_source vref 10k
 
 * core

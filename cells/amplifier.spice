@@ -35,10 +35,4 @@ xp5 vb ref tail vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xm6 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 vb mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-cw_xin xin vss 20f
-cw_xout xout vss 30f
-cw_vbp vbp vss 20f
-cw_vb vb vss 5f
-
 .ends

@@ -66,10 +66,4 @@ xm17 armb armdelay vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145
 xp11 arm armb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm18 arm armb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire estimates
-cw_enb enb vss 10f
-cw_enbuf enbuf vss 10f
-cw_pre pre vss 5f
-cw_arm arm vss 5f
-
 .ends

@@ -1,69 +1,97 @@
-* lemxtalclock Vittoz amplitude regulator
+* lemxtalclock amplitude regulator: peak detector against a vref replica, gain stage, weak-inversion law
 
-.subckt regulator xin vbp vdd vdd_sw vss
+.subckt regulator xin vref vbp vdd vdd_sw vss
+
+* PTAT reference, nUT ln 8 over 73 kOhm is 1 uA
+* 20/1 units keep both sides in weak inversion at 1 uA, and L 4 pfets keep the mirror ratio
+xpr1 pref pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr2 nref pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnr1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnr2a pref nref degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnr2b pref nref degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnr2c pref nref degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnr2d pref nref degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnr2e pref nref degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnr2f pref nref degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnr2g pref nref degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xnr2h pref nref degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrdeg degen vss vss sky130_fd_pr__res_high_po w=0.35 l=73
+
+* reference start-up
+* The weak pull-up holds kick high until nref conducts, and kick then pulls pref down once.
+* two in series because the model's bins end at L 20
+xps1 pullup vss vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xps2 kick vss pullup vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns1 kick nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xns2 pref kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* divider of xin, biased at vref
+* two equal MIMs put about 0.48 of the XIN swing on the detector gate, so the set point is
+* near vref/0.48. 68 kOhm settles a step of xin's mean in about 0.1 us.
+xctop divided xin sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbot divided vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xrdiv divided vref vss sky130_fd_pr__res_high_po w=0.35 l=68
+
+* detector and replica, each body tied to its source in its own well
+* The replica runs at six times the detector's density with its gate at vss. That cancels
+* the detector's shortfall nUT ln I0(a/nUT) - a near a = 200 mV, so the set point stays
+* flat over temperature.
+xpdet vss divided peak peak sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdsrc peak pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.7 pF against 0.25 uA holds for about 0.1 us, and vpk starts high when vdd_sw rises
+xchold peak vdd_sw sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xprep vss vss replica replica sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xprsrc1 replica pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprsrc2 replica pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprsrc3 replica pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprsrc4 replica pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprsrc5 replica pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprsrc6 replica pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrep replica vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* gain stage, about 8
+* Pfet sources feed each side and the resistors return the excess to a diode, so the outputs
+* sit near an nfet's Vgs. Stacking a pfet load here would leave no headroom at ss_cold.
+xna outa peak taila vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnb outb replica taila vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnta taila nref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpla outa pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xplb outb pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 280 kOhm at 1 uA a side is 8 nUT
+xrla outa common vss sky130_fd_pr__res_high_po w=0.35 l=280
+xrlb outb common vss sky130_fd_pr__res_high_po w=0.35 l=280
+xncm common common vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* loop filter, 0.4 us
+* Across the outputs, so that it slows only the difference. With caps to vss the common mode
+* crept up through the weak diode and starved the law's tail for microseconds at ss_cold.
+xcf outa outb sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+
+* weak-inversion law into the output mirror
+* The tail sets the largest current, 5 uA or 300 uA in the amplifier at zero amplitude.
+xnla vdd_sw outa tailb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnlb vbp outb tailb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xntb tailb nref vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=5 ad=14.5 as=17.4 pd=105.8 ps=127 
+
+* vbp kick
+* Pulls vbp down hard while it sits within a pfet threshold of vdd, since the law's 5 uA
+* alone takes 1.5 us to move the 4.5 pF of vbp at ss_cold and the precharge would be over.
+* The sense pfet runs at a 40th of the mirror's density, so the kick ends above the
+* start-up level of vbp and stays off at any amplifier current above a few uA.
+xpks ksense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnks ksense nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpki kgate ksense vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnki kgate ksense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnkick vbp kgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output mirror
 * 4/1 at 5 uA sits at the amplifier PMOS's current density, so vbp mirrors 60 times into it
 xp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2 vgate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vbp is held against the Cgd of the 240 um amplifier PMOS, whose drain swings with xout
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* diode and sense transistor
-* The diode keeps vgate low-impedance, so the sense transistor's gate loop has a gain below one and cannot ring.
-* W/L 100 keeps both in weak inversion at 2.5 uA, so the sense current rises as I0(A/nUT).
-xm1 vgate vgate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm2 vgate vsense vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* capacitive divider from xin
-* 0.2 pF over 0.4 pF plus the gate puts about 0.28 of the XIN swing on vsense
-xcc xin vsense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcd vsense vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrsense vfilter vsense vss sky130_fd_pr__res_high_po w=0.35 l=430
-
-* filter
-* The sixteen gates below are the capacitor, about 3 pF, so 50 kOhm gives near 0.15 us and
-* 0.2 us with both passives high, within the 0.4 us that start-up allows.
-xrf vgate vfilter vss sky130_fd_pr__res_high_po w=0.35 l=54
-
-* ratioed transistor, K = 16 units
-* Sixteen separate units, so that mismatch is drawn for each. With two units on the diode side
-* the zero-amplitude current is nUT ln 8 / R.
-xm3a vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3b vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3c vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3d vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3e vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3f vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3g vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3h vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3i vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3j vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3k vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3l vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3m vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3n vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3o vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm3p vbp vfilter vsource vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-* nUT ln 8 over 14 kOhm is 5 uA at zero amplitude
-xrdeg vsource vss vss sky130_fd_pr__res_high_po w=1 l=43
-
-* start-up
-* A weak pull-up holds kick high while vfilter is near vss, and the kick pulls vbp down until the
-* loop conducts. It must pull hard, because vbp carries 4 pF and the loop's own few uA would take
-* tens of us to bring it down. The amplifier therefore sees up to twice its current for the
-* first microsecond. xm4 matches the diode's density and ends the kick at about 40% of the
-* working current.
-* two in series because the model's bins end at L 20
-xp3a pullup vss vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp3b kick vss pullup vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm4 kick vfilter vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=4 ad=5.8 as=8.7 pd=52.32 ps=78.48
-xm5 vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * wire estimates
-cw_vsense vsense vss 5f
-cw_vgate vgate vss 5f
+cw_peak peak vss 5f
+cw_replica replica vss 5f
 cw_vbp vbp vss 20f
 
 .ends

@@ -2,7 +2,7 @@
 
 .subckt xtal_core xin xout en vref clk_raw ready vdd vss
 xamplifier xin xout vb vbp vdd vdd_sw vss amplifier
-xregulator xin vbp vdd vdd_sw vss regulator
+xregulator xin vref vbp vdd vdd_sw vss regulator
 xsquarer xin clk_raw vdd_sw vss squarer
 xcomparator xin vref arm ready vdd_sw vss ready_comparator
 xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd vss powerdown

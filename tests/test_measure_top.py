@@ -297,6 +297,55 @@ def test_xout_minimum(dip_cycle):
     assert figures["xout_min_mv"] == pytest.approx(xout[time >= START].min() * 1e3, abs=0.01)
 
 
+def test_xout_crest_margin():
+    # a 100 mV spike at an XOUT crest inside the window, and a higher one before it
+    time = time_grid()
+    data = waves(time)
+    xout = data["xout"] + 0.1 * np.exp(-((time - 500.75 * PERIOD) / 5e-9) ** 2)
+    xout = xout + 0.5 * np.exp(-((time - 160.75 * PERIOD) / 5e-9) ** 2)
+    figures = measure_top.measure(dict(data, xout=xout), VDD)
+    assert figures["xout_crest_margin_mv"] == pytest.approx((VDD - 0.8 - 1.04 * 0.44 - 0.1) * 1e3,
+                                                           abs=1.0)
+
+
+@pytest.mark.parametrize("dip_cycle", [352, 608])
+def test_xin_minimum(dip_cycle):
+    # XIN troughs at 0.6 - 0.44 V, one 150 mV deeper inside the window, a deeper one before it
+    time = time_grid()
+    data = waves(time)
+    xin = data["xin"] - 0.15 * np.exp(-((time - (dip_cycle + 0.75) * PERIOD) / 5e-9) ** 2)
+    xin = xin - 0.6 * np.exp(-((time - 160.75 * PERIOD) / 5e-9) ** 2)
+    figures = measure_top.measure(dict(data, xin=xin), VDD)
+    assert figures["xin_min_mv"] == pytest.approx((0.6 - 0.44 - 0.15) * 1e3, abs=1.0)
+
+
+# envelope overshoot
+
+def envelope_waves(bumps):
+    """XIN at 0.4 V with Gaussian bumps of the envelope, (time, relative height) each."""
+    time = time_grid(largest=1e-9)
+    envelope = np.full(time.size, 0.4)
+    for centre, height in bumps:
+        envelope = envelope * (1 + height * np.exp(-((time - centre) / 0.5e-6) ** 2))
+    return waves(time, amplitude=envelope)
+
+
+@pytest.mark.parametrize("bumps", [[(7e-6, 0.06), (12e-6, 0.10)], [(7e-6, 0.10), (12e-6, 0.06)]])
+def test_envelope_overshoot_largest_bump(bumps):
+    figures = measure_top.measure(envelope_waves(bumps), VDD)
+    assert figures["envelope_overshoot_pct"] == pytest.approx(10.0, abs=0.3)
+
+
+def test_envelope_overshoot_ignores_the_first_5_us():
+    figures = measure_top.measure(envelope_waves([(2e-6, 0.5), (8e-6, 0.04)]), VDD)
+    assert figures["envelope_overshoot_pct"] == pytest.approx(4.0, abs=0.3)
+
+
+def test_envelope_dip_is_no_overshoot():
+    figures = measure_top.measure(envelope_waves([(8e-6, -0.2)]), VDD)
+    assert figures["envelope_overshoot_pct"] == pytest.approx(0.0, abs=0.3)
+
+
 # files and command line
 
 def test_file_with_columns_in_any_order(tmp_path, capsys):

@@ -1,0 +1,55 @@
+* lemxtalclock powerdown bench: arm delay after en, with every output loaded as in the core
+
+* supply and enable
+* en stays low for 2 us after vdd is valid, then rises in 1 ns through 1 kOhm
+vsupply vdd 0 {vdd}
+ven en_source 0 pwl(0 0 2u 0 2.001u {vdd})
+ren en_source en 1k
+
+xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
+
+* loads
+cload_in xin 0 22p
+cload_out xout 0 22p
+* the amplifier's Cb on vb and the regulator's MIM from vbp to vdd
+xcb vb 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* squarer, comparator and servo reference draw about 60 uA from vdd_sw at 1.8 V
+rsw vdd_sw 0 30k
+csw vdd_sw 0 2p
+cclk clk_raw 0 10f
+cready ready 0 10f
+* the comparator's two 0.42/0.15 arm gates
+carm arm 0 3f
+
+.control
+set num_threads=1
+save v(vdd) v(en) v(arm) i(vsupply)
+tran 5n 8u
+let half = v(vdd)[0]/2
+
+* power-down current with en low
+let isupply = -i(vsupply)
+meas tran ioff avg isupply from=1u to=2u
+let ioff_na = ioff*1e9
+
+* arm delay
+* arm_ok reads 1 only when arm is low before en and stays high once it has risen.
+meas tran arm_before max v(arm) from=0.5u to=2u
+meas tran en_rise when v(en)=$&half rise=1
+meas tran arm_rise when v(arm)=$&half rise=1
+let settled = arm_rise + 0.2u
+meas tran arm_after min v(arm) from=$&settled to=8u
+let arm_ok = 0
+if arm_before < half
+  if arm_after > half
+    let arm_ok = 1
+  end
+end
+let arm_delay_us = (arm_rise - en_rise)*1e6
+
+echo "arm_delay_us = $&arm_delay_us"
+echo "arm_ok = $&arm_ok"
+echo "powerdown_off_na = $&ioff_na"
+.endc
+.end
