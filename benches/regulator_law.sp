@@ -1,9 +1,9 @@
 * lemxtalclock regulator law: output current against a slow ramp of the XIN amplitude
 
-* envelope, 250 to 480 mV over 40 us, after 5 us at zero for the bias to settle
-* It stops at 480 mV because the vbp kick fires once the law has cut the current below about
+* envelope, 250 to 460 mV over 40 us, after 5 us at zero for the bias to settle
+* It stops at 460 mV because the vbp kick fires once the law has cut the current below about
 * 2% of its largest value.
-.param t_start=5u t_low=7u t_high=47u a_low=0.25 a_high=0.48
+.param t_start=5u t_low=7u t_high=47u a_low=0.25 a_high=0.46
 .param f_xin=16e6
 * xin amplitude against the source's, 50 ohm into 23 pF
 .param xin_gain={1/sqrt(1+(6.283185307*f_xin*50*23p)**2)}
@@ -55,9 +55,10 @@ let down = (step gt 0.5)*(later gt 7e-6)
 let crossings = floor(mean(down)*(count-1)+0.5)
 
 * The 16 MHz ripple on the current can cross the half level a few times in a row, so we take
-* the middle of the first and the last downward crossing.
+* the middle of the first downward crossing and the last one within 1 us of it.
 let t_first = vecmin(later*down + 1*(1-down))
-let t_last = vecmax(later*down)
+let near = down*(later lt t_first + 1u)
+let t_last = vecmax(later*near)
 let law_setpoint_mv = -1
 let law_spread_mv = -1
 if crossings gt 0

@@ -29,18 +29,18 @@ xns2 pref kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4
 * two equal MIMs put about 0.48 of the XIN swing on the detector gate, so the set point is
 * near vref/0.48. 68 kOhm settles a step of xin's mean in about 0.1 us.
 xctop divided xin sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcbot divided vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcbot divided vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrdiv divided vref vss sky130_fd_pr__res_high_po w=0.35 l=68
 
 * detector and replica, each body tied to its source in its own well
 * The replica runs at six times the detector's density with its gate at vss. That cancels
 * the detector's shortfall nUT ln I0(a/nUT) - a near a = 200 mV, so the set point stays
 * flat over temperature.
-xpdet vss divided peak peak sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpdet vss divided peak peak sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xpdsrc peak pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.7 pF against 0.25 uA holds for about 0.1 us, and vpk starts high when vdd_sw rises
 xchold peak vdd_sw sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xprep vss vss replica replica sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xprep vss vss replica replica sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xprsrc1 replica pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprsrc2 replica pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprsrc3 replica pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
