@@ -1,12 +1,13 @@
 # lemxtalclock
 CONFIG := signoff/lemxtalclock.toml
 COSIM := build/clock_qualifier_cosim.vvp
+PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build test pytest signoff pending restart clean
+.PHONY: all build test pytest signoff pending restart layout crossings clean
 
 # main job: the whole core at typical
-all: build
+all: build layout
 	signoff sim $(CONFIG) top --corner tt
 
 build: $(COSIM)
@@ -21,15 +22,33 @@ test: build pytest signoff pending
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: build
+# Every configuration runs at once, each with its own log, printed when all are done.
+signoff: build layout
+	mkdir -p build/logs
+	status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/logs/*.log; do echo "== $$log"; cat $$log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# GDS of every drawn block in build/gds
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+# The crossings outside the signed-off corners, three benches at a time; figures in build/crossings.
+crossings: build layout
+	mkdir -p build/crossings
+	printf '%s\n' top negres startup squarer powerdown ready_trip servo regulator_law | \
+	    xargs -P 3 -I BENCH sh -c 'signoff sim sweeps/crossings.toml BENCH --samples 0 \
+	        > build/crossings/BENCH.log 2>&1 || echo "BENCH failed, see build/crossings/BENCH.log"'
 
 # Full-Q restart from 100 mV at tt alone, about 13 minutes; signoff run holds it in CI too.
 restart: build

@@ -131,3 +131,143 @@ Second reading
      - The port table requires en low for at least 100 ns after vdd is valid.
      - tests/test_qualifier.py: en low for 100 ns gives known low outputs, and en high from
        time zero gives unknown outputs.
+
+Review of the first cut
+-----------------------
+
+A clean-clone CI run of the first cut and top-bench runs at the crossings gave ten findings. The
+table gives what we changed and the run that now covers each. Figures are from signoff benches
+on the schematic, with the powerdown block extracted, on 2026-12-24 (the README's results table
+names each run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The Vittoz amplitude followed absolute temperature (315, 428 and 547 mV at ss_cold, tt
+       and ff_hot), xin reached -396 mV at ff_hot and the xout trough was 66 mV at ff, 85 C,
+       1.62 V.
+     - high
+     - New regulator. A pfet peak detector on a capacitive divider of xin (about 0.5, biased at
+       vref) is weighed against a replica with its gate at vss and six times the detector's
+       current, so the set point is about vref over the divider ratio. A gain stage of about 7
+       drives a weak-inversion pair whose tail sets the largest current.
+     - top bench at every corner and at 1.62 V (rows amplitude, xout_trough, xin_floor,
+       xin_floor_low_supply, xout_crest, xout_crest_low_supply); regulator_law bench with 20
+       mismatch samples (regulator_setpoint, regulator_setpoint_mismatch); crossings table.
+   * - 2
+     - The squarer's current moved 50 times over the corners.
+     - medium
+     - Longer channels in the self-biased first stage (see the squarer's cell).
+     - project row squarer_current (at most 45 uA) at every corner, with the duty rows.
+   * - 3
+     - The start-up kick drove the amplifier to 2.5 times its start-up current.
+     - medium
+     - The old kick is gone. A reference start-up pulls its mirror through a weak 0.42/8 nfet,
+       and a vbp kick that senses vbp ends above the start-up level of vbp.
+     - startup bench prints inrush_ua (peak supply current) and overshoot_pct, no row.
+   * - 4
+     - The xout mean sat 16 mV under its upper bound at ff_hot with no mismatch run.
+     - medium
+     - Mismatch samples on the servo bench.
+     - project row xout_mean_mismatch, 20 samples at every corner.
+   * - 5
+     - The ready trip read 227 mV in a top run at ss, 85 C, 1.62 V, and had no mismatch run.
+     - medium
+     - The ready_trip bench runs at the crossings, and the row has samples. The top bench's
+       figure is the amplitude of the XIN cycle in which ready rises, while the amplitude still
+       grows quickly. We expect it to sit above the slow-ramp trip by the growth within the
+       comparator's delay, which the crossings table compares but no run isolates.
+     - project row ready_trip_mismatch (10 samples at every corner); crossings table.
+   * - 6
+     - The squarer deck named the kit's install path.
+     - low
+     - The include names the kit through ``$PDK_ROOT``.
+     - squarer bench.
+   * - 7
+     - The xout servo's stability row is now in the specification's limits.
+     - low
+     - The limits were copied again and the project's own row of that name removed.
+     - ``signoff lock``.
+   * - 8
+     - A hold node starting below its zero-amplitude level, or the precharge step of xin, would
+       read as amplitude and hold the amplifier near zero current.
+     - high
+     - The detector's hold capacitor returns to vdd_sw, so the peak node starts high, and the
+       replica starts at 0 V. Both err towards zero amplitude. The divider settles a step of xin
+       in about 0.1 us.
+     - startup_bias at every corner and the full-Q restart bench.
+   * - 9
+     - A missing or late vref would qualify a clock.
+     - medium
+     - A vref-present check in the ready comparator (a pfet pair against vdd_sw/12) gates ready.
+       With vref at 0 V the new law also holds the amplifier near zero current.
+     - vref_late bench: vref held at 0 V for 30 us after en, then ramping in (rows
+       vref_missing_ready, vref_missing_clock, vref_late_ready).
+   * - 10
+     - A weak-inversion law alone drifts by 2.2 nUT per e-fold of current.
+     - medium
+     - The gain stage ahead of the law, no integrator, a 0.4 us differential filter.
+     - project row envelope_overshoot and the ripple row on the top bench.
+
+Review of the new amplitude law
+-------------------------------
+
+The new regulator, with its vref-present check, was given as a half-page note, with the
+specification and the plan, to one reader who had no part in it and worked by hand calculation
+only. The reading came after the first top runs of the circuit. It found no high or medium fault
+and four low ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - 11
+     - With vref at 0 V the law switches fully away from vbp, so the amplifier current falls to
+       near zero instead of settling near 80 mV as the plan expected. The vbp kick then fires
+       repeatedly, giving amplifier pulses of up to about 70 uA (near 10 uA on average), too
+       weak to start the crystal. With vref at 0 V clk_raw never toggles, so clk_ok staying low
+       shows less than ready staying low.
+     - low
+     - Held. No clock is qualified and the pulses cost current only while vref is missing. A
+       one-shot kick after en is the fix if the current matters.
+     - vref_late bench (ready and clk_ok); the pulse count is not printed.
+   * - 12
+     - The gain stage's input pair has about 0.09 V of Vds at ff_hot and at ff, 85 C, 1.62 V, so
+       its gain can fall from about 7 to 5 and the set point can rise by 9 to 17 mV there.
+     - low
+     - Held. The law bench reads 399 mV at ff_hot against 395 mV at tt. A small common-mode
+       loop on the gain stage's outputs would give the pair more room.
+     - regulator_law at every corner, crossings table.
+   * - 13
+     - The divider's capacitors are 0.83 and 0.67 pF, not equal as the note said, so the set
+       point is near 400 mV, not 415 mV.
+     - low
+     - The note was out of date. The bottom capacitor was cut on purpose after the detector
+       grew to 80/0.5, to bring the set point back near 400 mV.
+     - regulator_setpoint and amplitude rows.
+   * - 14
+     - The plan's loop budget leaves out the vbp pole and uses a 0.4 us filter where the circuit
+       has 0.43 to 0.5 us, and the law's slope leaves 19 to 27 mV of error per e-fold. With all
+       of it the reader found 51 to 59 degrees of margin at Q = 1,000 and a corner spread of
+       about 7 mV.
+     - low
+     - Held, the budget errs by less than the margins.
+     - envelope_overshoot and ripple rows at every corner.
+
+The reader also worked through, and found sound: start-up at rest at ss_cold, the precharge
+release (xin moves by millivolts, not the 0.5 V that the plan feared), the restart at 100 mV,
+temperature flatness, the full-Q loop (about 90 degrees), the detector's slow release against
+the envelope's decay, headroom at 1.62 V, the reference start-up, leakage in power-down and the
+vref ripple.

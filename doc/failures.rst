@@ -87,3 +87,41 @@ Plan's headroom missed at a crossing
     temperature, and at 1.62 V the two margins together leave room for about 500 mV. No fix is
     built yet. A temperature-flat amplitude law is the cause to address. The project row
     xout_trough holds the case, and it stays in ``signoff/pending``.
+
+Amplitude law: law starved at ss_cold
+    The first version of the new regulator filtered each gain-stage output with a capacitor to
+    vss. On the startup bench at ss_cold the amplifier then sat at 7 uA with xout at vdd after
+    20 us. A copy of the bench that also saved the regulator's nodes showed the outputs' common
+    mode creeping up through the weak diode, so the law's tail had no headroom for microseconds,
+    vbp arrived after the precharge had ended, and the gate was left to the slow Rb pole. The
+    filter is now one capacitor across the two outputs, and a vbp kick pulls vbp down while it
+    sits within a pfet threshold of vdd. The startup bench then settled in 1.3 us at ss_cold.
+
+Amplitude law: reference start-up overshoot
+    With a 0.42/1 nfet pulling the reference's pfet mirror down at start, the mirror overshot,
+    every tail conducted several times its current, and the amplifier peaked at 4.2 times its
+    start-up current at ff_hot (startup bench, 1477 uA). The pull-down is now 0.42/8 and the
+    vbp kick 0.42/4, and the amplifier's peak fell to 1.9 times (689 uA at ff_hot).
+
+Amplitude law: law bench read a false set point
+    The regulator_law bench first ramped XIN up to 550 mV. Past about 2% of its largest current
+    the law lets vbp rise until the vbp kick fires, and the kick's pulse crossed the half-current
+    level again, so the bench averaged a crossing 135 mV away. The ramp now stops at 460 mV, and
+    the bench takes only the crossings within 1 us of the first one, which removes the 16 MHz
+    ripple's chatter (spread under 1 mV). The kick firing at 2% of the current is noted in the
+    design review.
+
+Amplitude law: set point mismatch
+    With 20/0.5 detector and replica pfets the law's set point spread by 9 mV (sigma) over 20
+    mismatch samples at tt, and reached 426 mV. They are now 80/0.5, the sigma is 5.4 mV, and the
+    bottom divider capacitor was cut from 0.93 to 0.67 pF to bring the set point from 465 mV back
+    to about 395 mV, since the larger gates load the divider.
+
+Powerdown: arm delay missed at ss_cold once drawn
+    The powerdown block's own bench (arm rising 2.2 to 3.2 us after en) read 3.41 us at ss_cold
+    on the extracted layout and 2.196 us at ff_hot on the schematic. The small inverters after
+    each RC delay sit near their trip point on the slow edge, so each fF of wiring on delayb and
+    armb added about 6 ns, and Magic adds about 150 fF between the plates of each 39 by 39 MIM.
+    The inverters are now 8/0.5 and 4/0.5, and the extracted delays read 2.68, 3.14 and 2.29 us.
+    The same run showed three 0.15 um pfets leaking 57 to 97 nA each at ff_hot with en low. They
+    are now L 0.5, and the macro's power-down current fell from 0.204 uA to under 1 nA.
