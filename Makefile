@@ -4,10 +4,10 @@ COSIM := build/clock_qualifier_cosim.vvp
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build test pytest signoff pending restart layout crossings clean
+.PHONY: all build test pytest signoff pending restart layout extracted crossings clean
 
 # main job: the whole core at typical
-all: build layout
+all: build extracted
 	signoff sim $(CONFIG) top --corner tt
 
 build: $(COSIM)
@@ -23,7 +23,7 @@ pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
 # Every configuration runs at once, each with its own log, printed when all are done.
-signoff: build layout
+signoff: build extracted
 	mkdir -p build/logs
 	status=0; pids=""; \
 	for config in signoff/*.toml; do \
@@ -44,11 +44,20 @@ layout:
 	$(PYTHON_EXE) layout/draw.py build/gds
 
 # The crossings outside the signed-off corners, three benches at a time; figures in build/crossings.
-crossings: build layout
+crossings: build extracted
 	mkdir -p build/crossings
 	printf '%s\n' top negres startup squarer powerdown ready_trip servo regulator_law | \
 	    xargs -P 3 -I BENCH sh -c 'signoff sim sweeps/crossings.toml BENCH --samples 0 \
 	        > build/crossings/BENCH.log 2>&1 || echo "BENCH failed, see build/crossings/BENCH.log"'
+
+# Magic's amplifier and regulator with their fingers merged, which the core's benches simulate:
+# the flat netlists made the top bench twice as slow.
+extracted: layout
+	for block in amplifier regulator; do \
+	    signoff extract signoff/$$block.toml $$block || exit 1; \
+	    python3 layout/merge_fingers.py build/extracted/$$block.spice \
+	        build/extracted/$${block}_merged.spice || exit 1; \
+	done
 
 # Full-Q restart from 100 mV at tt alone, about 13 minutes; signoff run holds it in CI too.
 restart: build

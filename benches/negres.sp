@@ -10,7 +10,8 @@ vref_source vref_source 0 0.2
 rref vref_source vref 10k
 
 * core with its loads
-xcore xin xout en vref clk_raw ready vdd 0 xtal_core
+xcore xin xout en vref clk_raw ready vdd 0 amplifier_ground xtal_core
+vamplifier amplifier_ground 0 0
 cclk clk_raw 0 10f
 cready ready 0 10f
 c0 xin xout 7p
@@ -25,7 +26,7 @@ iarm xout xin dc 0 ac 1
 .control
 set num_threads=1
 op
-let start_ua = @m.xcore.xamplifier.xm1.msky130_fd_pr__nfet_01v8[id]*1e6
+let start_ua = i(vamplifier)*1e6
 let xout_dc = v(xout)
 print start_ua
 print xout_dc

@@ -17,7 +17,7 @@ xcrystal xin xout crystal q=50000 kick_v=750 kick_t=10n
 
 .control
 set num_threads=1
-save v(xin) v(xout) v(clk_raw) v(clk_out) v(ready) i(vsupply) @m.xcore.xamplifier.xm1.msky130_fd_pr__nfet_01v8[id]
+save v(xin) v(xout) v(clk_raw) v(clk_out) v(ready) i(vsupply) i(vamplifier)
 tran 0.5n 400u
 let xin = v(xin)
 let xout = v(xout)
@@ -25,7 +25,7 @@ let clk_raw = v(clk_raw)
 let clk_out = v(clk_out)
 let ready = v(ready)
 let isupply = -i(vsupply)
-let iamp = @m.xcore.xamplifier.xm1.msky130_fd_pr__nfet_01v8[id]
+let iamp = i(vamplifier)
 set wr_singlescale
 set wr_vecnames
 wrdata top_waves.txt xin xout clk_raw clk_out ready isupply iamp

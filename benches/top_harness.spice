@@ -11,7 +11,8 @@ ren en_source en 1k
 rref vref_source vref 10k
 
 * core
-xcore xin xout en vref clk_raw ready vdd 0 xtal_core
+xcore xin xout en vref clk_raw ready vdd 0 amplifier_ground xtal_core
+vamplifier amplifier_ground 0 0
 
 * loads and pins
 cload_in xin 0 20p

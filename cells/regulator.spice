@@ -89,9 +89,4 @@ xp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * vbp is held against the Cgd of the 240 um amplifier PMOS, whose drain swings with xout
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* wire estimates
-cw_peak peak vss 5f
-cw_replica replica vss 5f
-cw_vbp vbp vss 20f
-
 .ends

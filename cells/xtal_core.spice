@@ -1,7 +1,9 @@
 * lemxtalclock analog core
 
-.subckt xtal_core xin xout en vref clk_raw ready vdd vss
-xamplifier xin xout vb vbp vdd vdd_sw vss amplifier
+* The amplifier returns to its own ground pin, joined to vss outside the core, so that a
+* testbench can read its current through an ammeter.
+.subckt xtal_core xin xout en vref clk_raw ready vdd vss vss_amplifier
+xamplifier xin xout vb vbp vdd vdd_sw vss_amplifier amplifier
 xregulator xin vref vbp vdd vdd_sw vss regulator
 xsquarer xin clk_raw vdd_sw vss squarer
 xcomparator xin vref arm ready vdd_sw vss ready_comparator
