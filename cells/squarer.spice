@@ -5,40 +5,57 @@
 * 200 fF: about 40 fF of load on xin, and the high-pass with Rf stays near 1 MHz at the low corners
 * bottom plate (c1) on xin, so that its substrate parasitic lands on the pin and not on the gate node
 xcouple in xin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 1 MOhm: the bias settles within 1 us of power-up, and the loss on xin is about 270 kOhm at 300 mV
+* 1 MOhm: the bias settles within 1 us of power-up, and the loss on xin is about 260 kOhm at 300 mV
 xfeedback out1 in vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* Every inverter is the same unit, two stacked 1/0.15 nfets against one 1/0.15 pfet. Only the
-* 0.15 um pfet has a threshold low enough to meet the narrow stacked nfets near vdd/2, and the trip
-* point then stays within 45 mV of vdd/2 from ss_cold to ff_hot. One unit everywhere keeps the
-* trip points of the three stages together at every corner.
+* Every inverter is the same unit, three stacked 0.42/0.15 nfets against two stacked 0.7/0.15 pfets.
+* The self-biased first stage sits at its trip point and draws its full crowbar current, so we
+* lengthen the channels by stacking 0.15 um devices. A longer single gate would do the same, but
+* the pfet threshold rises with length much faster than the nfet's, and at l = 0.3 the trip falls
+* 120 mV below vdd/2. The 0.15 um stacks keep the trip within 21 mV of vdd/2 from ss_cold to ff_hot,
+* with about 12 uA of crowbar current a unit at ff_hot. One unit everywhere keeps the three trip
+* points together.
 
-* first stage, four units: trip mismatch about 4 mV rms
-xn1a_upper out1 in stack1a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=1.21
-xn1a_lower stack1a in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.29 pd=1.21 ps=2.58
-xp1a out1 in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1b_upper out1 in stack1b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=1.21
-xn1b_lower stack1b in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.29 pd=1.21 ps=2.58
-xp1b out1 in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1c_upper out1 in stack1c vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=1.21
-xn1c_lower stack1c in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.29 pd=1.21 ps=2.58
-xp1c out1 in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1d_upper out1 in stack1d vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=1.21
-xn1d_lower stack1d in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.29 pd=1.21 ps=2.58
-xp1d out1 in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* first stage, four units: about 35 fF of load on xin, and enough gate area to hold the duty within 1.3% over mismatch
+xn1a_upper out1 in stack1a_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+xn1a_middle stack1a_upper in stack1a_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
+xn1a_lower stack1a_lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+xp1a_upper out1 in stack1a_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
+xp1a_lower stack1a_p in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
+xn1b_upper out1 in stack1b_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+xn1b_middle stack1b_upper in stack1b_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
+xn1b_lower stack1b_lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+xp1b_upper out1 in stack1b_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
+xp1b_lower stack1b_p in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
+xn1c_upper out1 in stack1c_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+xn1c_middle stack1c_upper in stack1c_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
+xn1c_lower stack1c_lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+xp1c_upper out1 in stack1c_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
+xp1c_lower stack1c_p in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
+xn1d_upper out1 in stack1d_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+xn1d_middle stack1d_upper in stack1d_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
+xn1d_lower stack1d_lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+xp1d_upper out1 in stack1d_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
+xp1d_lower stack1d_p in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
 
 * second stage, one unit: its offset is divided by the first stage's gain
-xn2_upper out2 out1 stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=1.21
-xn2_lower stack2 out1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.29 pd=1.21 ps=2.58
-xp2 out2 out1 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_upper out2 out1 stack2_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+xn2_middle stack2_upper out1 stack2_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
+xn2_lower stack2_lower out1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+xp2_upper out2 out1 stack2_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
+xp2_lower stack2_p out1 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
 
 * output stage, two units: drives the qualifier's clock pins and the wire
-xn3a_upper clk_raw out2 stack3a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=1.21
-xn3a_lower stack3a out2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.29 pd=1.21 ps=2.58
-xp3a clk_raw out2 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn3b_upper clk_raw out2 stack3b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=1.21
-xn3b_lower stack3b out2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.105 as=0.29 pd=1.21 ps=2.58
-xp3b clk_raw out2 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3a_upper clk_raw out2 stack3a_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+xn3a_middle stack3a_upper out2 stack3a_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
+xn3a_lower stack3a_lower out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+xp3a_upper clk_raw out2 stack3a_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
+xp3a_lower stack3a_p out2 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
+xn3b_upper clk_raw out2 stack3b_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+xn3b_middle stack3b_upper out2 stack3b_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
+xn3b_lower stack3b_lower out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+xp3b_upper clk_raw out2 stack3b_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
+xp3b_lower stack3b_p out2 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
 
 * wire estimates
 cw_in in vss 3f
