@@ -23,63 +23,49 @@ runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA
 
 ## Results
 
-Every figure below comes from a signoff bench on the schematic (transistors with junction
-areas and estimated wire loads), not yet from an extracted layout: no block is drawn yet. Unless
-a line says otherwise, the run is `signoff run signoff/lemxtalclock.toml` of 2026-12-24, whose
-per-corner values it leaves in `spec/values.csv`. The xout trough at 1.62 V comes from
-`signoff sim signoff/lemxtalclock.toml top --corner CORNER --at vdd=1.62` on the same day, and
-the final CI run gave the same values. Limits marked "project" are this project's own rows; the
-others are the specification's.
+The amplitude is now set by a peak detector on a divider of xin weighed against a vref replica,
+with a gain stage ahead of a weak-inversion law, so it is flat over temperature. The figures
+below come from `signoff sim signoff/lemxtalclock.toml BENCH --corner CORNER` runs of
+2026-12-24 on the committed circuits, with the powerdown block extracted and the amplifier,
+regulator, squarer and ready comparator as schematics, except where a line says otherwise. The
+final CI run of this change was not run in this session, so `spec/values.csv` of the next CI
+run is the reference. The crossings are in `doc/crossings.rst`.
 
-| figure | limit | tt | ss_cold | ff_hot | bench | source |
-|---|---|---|---|---|---|---|
-| negative resistance at 16 MHz, start-up bias | at least 200 ohm | 326.2 | 284.3 | 354.0 | negres | schematic |
-| amplifier bias within 5% after enable | at most 5 us | 2.04 | 2.64 | 1.55 | startup | schematic |
-| qualified clock frequency, Q = 1,000 crystal | 15.9 to 16.3 MHz | 16.097 | 16.096 | 16.097 | top | schematic |
-| steady XIN amplitude, peak | 300 to 600 mV | 428.0 | 315.0 | 547.0 | top | schematic |
-| envelope ripple over the last 20 us | at most 5% | 0.0014 | 0.0028 | 0.0012 | top | schematic |
-| running supply current, regulated | at most 250 uA at tt | 170.8 | 116.2 (no limit) | 262.3 (no limit) | top | schematic |
-| duty cycle at 300 mV, untrimmed | 45 to 55% | 49.42 | 48.62 | 49.73 | squarer | schematic |
-| duty cycle over 30 fixed-seed mismatch samples, least to greatest | 45 to 55% | 49.02 to 49.92 | 48.22 to 49.21 | 49.28 to 50.29 | squarer | schematic |
-| power-down supply current | at most 0.5 uA at ff_hot | not run | not run | 0.204 | powerdown | schematic |
-| xout servo undershoot after a 2 uA step (project) | at most 20% | 1.53 | 0.42 | 0.87 | servo | schematic |
-| xout mean at start-up bias (project) | 700 to 900 mV | 804.0 | 723.8 | 884.4 | servo | schematic |
-| ready trip on a slow 16 MHz ramp (project) | 180 to 220 mV | 199.4 | 194.4 | 202.1 | ready_trip | schematic |
-| ready hysteresis (project) | 10 to 60 mV | 35.8 | 27.8 | 38.7 | ready_trip | schematic |
-| ready high while arm is low (project) | 0 | 0 | 0 | 0 | ready_trip | schematic |
-| XIN peak when ready first rises, full-Q restart from 100 mV (project) | 180 to 220 mV at tt | 190.5 | not run | not run | restart | schematic |
-| rises of ready in the restart run (project) | exactly 1 at tt | 1 | not run | not run | restart | schematic |
-| for information: XIN peak when ready rises in the top run | none | 220.0 | 203.1 | 209.2 | top | schematic |
-| xout trough over the last 20 us at 1.62 V (project) | at least 150 mV | 209.9 | 340.1 | 65.9, not met | top | schematic |
-| for information: xout trough over the last 20 us at the corner's own supply | none | 279.7 | 340.1 | 194.0 | top | schematic |
+| figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| negative resistance at 16 MHz, start-up bias | at least 200 ohm | 296.0 | 270.7 | 326.9 | negres |
+| amplifier bias within 5% after enable | at most 5 us | 1.23 | 1.62 | 0.99 | startup |
+| amplifier peak current after enable (information) | none | 462 uA | 293 uA | 689 uA | startup |
+| qualified clock frequency, Q = 1,000 crystal | 15.9 to 16.3 MHz | 16.096 | 16.096 | 16.096 | top |
+| steady XIN amplitude, peak | 300 to 600 mV | 389.9 | 380.9 | 402.3 | top |
+| envelope ripple over the last 20 us | at most 5% | 0.0014 | 0.0024 | 0.0010 | top |
+| envelope overshoot after the kick (project) | at most 10% | 0.0005 | 0.0013 | 0.0007 | top |
+| running supply current | at most 250 uA at tt | 154.1 | 143.1 | 182.2 | top |
+| xout trough at 1.62 V (project) | at least 150 mV | 243.1 | 249.9 | 228.5 | top |
+| lowest xin (project) | at least -300 mV | -72.3 | -1.0 | -140.2 | top |
+| regulator law set point (project) | 360 to 440 mV | 395.5 | 399.1 | 399.4 | regulator_law |
+| law set point over 20 mismatch samples (project) | 360 to 440 mV | 387.2 to 403.6 | 391.2 to 407.7 | 391.1 to 407.2 | regulator_law |
+| ready trip on a slow ramp (project) | 180 to 220 mV | 199.4 | 194.4 | | ready_trip |
+| ready trip over 10 mismatch samples (project) | 180 to 220 mV | | 186.1 to 197.6 | | ready_trip |
+| xout mean over 20 mismatch samples (project) | 700 to 900 mV | 792.7 to 819.6 | 712.8 to 739.0 | 872.8 to 900.0 | servo |
+| ready and clk_ok with vref missing (project) | never high | 0 | 0 | | vref_late |
+| power-down supply current | at most 0.5 uA at ff_hot | | | 0.0004 | powerdown |
 
-The rows of the model (time to clock, model agreement, the phase-noise floor), the logic bench and
-the logic flow are not built yet, and stand in `signoff/pending`.
-
-### Headroom at low supply
-
-The project's xout_trough row runs the top bench at 1.62 V at every corner, so its ff_hot run is
-the crossing of fast transistors at 85 C and low supply. There XIN reaches 528 mV and xout swings
-from 65.9 to 1271 mV around a 701 mV mean. The crest keeps 0.35 V below vdd, but the trough misses
-the plan's 0.15 V, because the amplitude is PTAT and 1.62 V leaves room for only about 500 mV.
-The row is listed in `signoff/pending` with that figure.
-
-The other crossings (ss at 85 C, ff at -40 C and 1.62 V, typical transistors with both passive
-extremes) are not run yet, and are listed too.
-
-Corners: tt is typical at 1.8 V and 27 C; ss_cold is slow transistors, high resistors and
-capacitors at 1.62 V and -40 C; ff_hot is fast transistors, low resistors and capacitors at
-1.98 V and 85 C.
+Blank cells were not run in this session. The top runs above had the squarer's first cut with
+stacked first-stage devices. The amplifier and regulator were drawn last, and their extracted
+runs are in their own configurations (`signoff/amplifier.toml`, `signoff/regulator.toml`, both
+SIGNOFF PASS with zero DRC errors and an LVS match). The whole core on extracted blocks had not
+finished when this session ended.
 
 Only the last line of `signoff run` decides: only SIGNOFF PASS is signed off. The project ends
-SIGNOFF OPEN while any row stands in `signoff/pending`, which lists every figure not met yet and
-every part not built yet, with its reason.
+SIGNOFF OPEN while any row stands in `signoff/pending`.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
+| vss_amplifier | supply | the sustaining amplifier's ground, joined to vss outside the core |
 | xin, xout | analog | crystal pins, each with 20 pF to ground and a 2 pF pin outside the core |
 | en | input | 1 runs the oscillator, 0 powers it down and clears the qualifier. en must be held low for at least 100 ns after vdd is valid, because en low is the qualifier's only clear. Tying en to vdd is not allowed. |
 | vref | input | amplitude-ready threshold, 200 mV through 10 kOhm |
