@@ -55,9 +55,12 @@ let down = (step gt 0.5)*(later gt 7e-6)
 let crossings = floor(mean(down)*(count-1)+0.5)
 
 * The 16 MHz ripple on the current can cross the half level a few times in a row, so we take
-* the middle of the first downward crossing and the last one within 1 us of it.
+* the middle of the first downward crossing and the last one before the current first falls
+* below a quarter. Later crossings belong to the vbp kick, which fires near 2%.
 let t_first = vecmin(later*down + 1*(1-down))
-let near = down*(later lt t_first + 1u)
+let quarter = (iout[1,count-1] lt izero/4)*(later gt 7e-6)
+let t_quarter = vecmin(later*quarter + 1*(1-quarter))
+let near = down*(later lt t_quarter)
 let t_last = vecmax(later*near)
 let law_setpoint_mv = -1
 let law_spread_mv = -1

@@ -57,8 +57,4 @@ xn3b_lower stack3b_lower out2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 xp3b_upper clk_raw out2 stack3b_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
 xp3b_lower stack3b_p out2 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
 
-* wire estimates
-cw_in in vss 3f
-cw_out1 out1 vss 3f
-cw_out2 out2 vss 1f
 .ends

@@ -107,9 +107,11 @@ Amplitude law: law bench read a false set point
     The regulator_law bench first ramped XIN up to 550 mV. Past about 2% of its largest current
     the law lets vbp rise until the vbp kick fires, and the kick's pulse crossed the half-current
     level again, so the bench averaged a crossing 135 mV away. The ramp now stops at 460 mV, and
-    the bench takes only the crossings within 1 us of the first one, which removes the 16 MHz
-    ripple's chatter (spread under 1 mV). The kick firing at 2% of the current is noted in the
-    design review.
+    the bench takes only the crossings before the current first falls below a quarter, which
+    spans the 16 MHz ripple's chatter. A first version took the crossings within 1 us of the first
+    one, and its own known-answer test, with 0.3 uA of ripple on a 10 uA law, read 396.9 mV
+    instead of 400 mV, because the chatter lasted longer than the window. The kick firing at 2%
+    of the current is noted in the design review.
 
 Amplitude law: set point mismatch
     With 20/0.5 detector and replica pfets the law's set point spread by 9 mV (sigma) over 20
@@ -125,3 +127,12 @@ Powerdown: arm delay missed at ss_cold once drawn
     The inverters are now 8/0.5 and 4/0.5, and the extracted delays read 2.68, 3.14 and 2.29 us.
     The same run showed three 0.15 um pfets leaking 57 to 97 nA each at ff_hot with en low. They
     are now L 0.5, and the macro's power-down current fell from 0.204 uA to under 1 nA.
+
+vref_late bench ended before ready at ss_cold
+    The clean-clone CI run of the drawn core read no rise of ready at ss_cold on the vref_late
+    bench (row vref_late_ready). With vref at 0 V the law holds the amplifier near 4 uA, so the
+    crystal rings down from 245 mV to about 20 mV in 30 us. Once vref arrives, the amplifier
+    current takes about 10 us to return to 188 uA and the oscillation grows again from 17 mV with
+    a time constant near 4.7 us, so ready was due near 57 us, after the bench's 55 us stop. The
+    circuit does what it should, and the bench now runs to 80 us and prints the time from vref
+    passing 100 mV to ready (ready_after_vref_us).

@@ -1,5 +1,5 @@
-"""Known-answer runs of the measurement blocks of the squarer, servo, startup, powerdown and
-ready_trip benches. Each bench's own .control block runs in ngspice on ideal sources whose
+"""Known-answer runs of the measurement blocks of the squarer, servo, startup, powerdown,
+ready_trip, regulator_law and vref_late benches. Each bench's own .control block runs in ngspice on ideal sources whose
 figures are known, in place of the transistors."""
 
 import math
@@ -282,3 +282,116 @@ def test_ready_missing_node_is_an_error(tmp_path):
     figures, errors = run_deck(tmp_path, ready_deck(edges(up_time(0.15), down_time(0.12)), stub=stub))
     assert errors
     assert "detector_settle_us" not in figures
+
+
+# regulator_law
+
+# the bench's ramp: 250 mV at 7 us to 460 mV at 47 us
+LAW_RAMP = "vamplitude amplitude 0 pwl(0 0 5u 0 7u 0.25 47u 0.46)\n"
+
+
+def law_deck(current, amplitude=LAW_RAMP):
+    """The regulator_law bench's measurements on a current that is a known function of the
+    amplitude, pushed through the bench's ammeter vmirror."""
+    return ("regulator_law measurement check\n"
+            + amplitude
+            + "vmirror sense 0 0\n"
+            + f"bcurrent 0 sense i={current}\n"
+            + control_block("regulator_law.sp") + ".end\n")
+
+
+# 10 uA, falling linearly from 300 mV to zero at 500 mV: half current at 400 mV
+FALLING = "10u*min(1, max(0, (0.5-v(amplitude))/0.2))"
+RIPPLE = "0.3u*sin(6.283185307*16e6*time)"
+
+
+@pytest.mark.parametrize("ripple", ["0", RIPPLE])
+def test_law_setpoint_known(tmp_path, ripple):
+    figures = run_clean(tmp_path, law_deck(f"{FALLING} + {ripple}"))
+    assert figures["law_setpoint_mv"] == pytest.approx(400, abs=2)
+    assert figures["law_zero_ua"] == pytest.approx(10, rel=0.02)
+    # 250 mV at 7 us, 460 mV at 47 us
+    assert figures["law_ratio_low"] == pytest.approx(1, abs=0.02)
+    assert figures["law_ratio_high"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_law_kick_after_the_law_is_ignored(tmp_path):
+    # a 10 uA kick from 45.5 to 46 us, after the current fell below a quarter at 450 mV
+    figures = run_clean(tmp_path, law_deck(f"{FALLING} + {RIPPLE} + 10u*(time>45.5u)*(time<46u)"))
+    assert figures["law_setpoint_mv"] == pytest.approx(400, abs=2)
+
+
+def test_law_setpoint_follows_the_half_level(tmp_path):
+    # the same current from 10 uA to 5 uA only, so half current is reached at 500 mV, never
+    figures = run_clean(tmp_path, law_deck("10u - 5u*min(1, max(0, (v(amplitude)-0.3)/0.2))"))
+    assert figures["law_setpoint_mv"] == -1
+    assert figures["crossings"] == 0
+
+
+def test_law_rising_current_has_no_setpoint(tmp_path):
+    # a law of the wrong sign: the current grows with the amplitude
+    figures = run_clean(tmp_path, law_deck("2u + 10u*max(0, (v(amplitude)-0.3)/0.2)"))
+    assert figures["law_setpoint_mv"] == -1
+
+
+def test_law_missing_node_is_an_error(tmp_path):
+    figures, errors = run_deck(tmp_path, law_deck(FALLING.replace("v(amplitude)", "0.3"),
+                                                  amplitude="vother other 0 0.3\n"))
+    # signoff voids a run with any error, whatever the deck prints after it
+    assert errors
+
+
+# vref_late
+
+def vref_deck(ready, clk_ok="0"):
+    """The vref_late bench's measurements on its own vref ramp and ideal ready and clk_ok."""
+    return ("vref_late measurement check\n"
+            f"vvdd vdd 0 {VDD}\n"
+            "vvref vref 0 pwl(0 0 30u 0 40u 0.2)\n"
+            f"bready ready 0 v={ready}\n"
+            f"bclk_ok clk_ok 0 v={clk_ok}\n"
+            + control_block("vref_late.sp") + ".end\n")
+
+
+def high_after(start, stop=1):
+    return f"{VDD}*(time>{start})*(time<{stop})"
+
+
+def test_vref_late_ready_known(tmp_path):
+    # ready at 36 us, vref 120 mV on its ramp
+    figures = run_clean(tmp_path, vref_deck(high_after("36u"), clk_ok=high_after("37u")))
+    assert figures["ready_rises"] == 1
+    assert figures["ready_before_vref"] == 0
+    assert figures["clk_ok_before_vref"] == 0
+    assert figures["vref_at_ready_mv"] == pytest.approx(120, abs=1)
+    # vref passes 100 mV at 35 us
+    assert figures["ready_after_vref_us"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_vref_late_ready_before_vref(tmp_path):
+    # a pulse of ready at 10 us, then ready again at 36 us: the first rise is at vref = 0
+    figures = run_clean(tmp_path, vref_deck(f"{high_after('10u', '12u')} + {high_after('36u')}"))
+    assert figures["ready_rises"] == 2
+    assert figures["ready_before_vref"] == 1
+    assert figures["clk_ok_before_vref"] == 0
+    assert figures["vref_at_ready_mv"] == pytest.approx(0, abs=1)
+    assert figures["ready_after_vref_us"] == pytest.approx(-25.0, abs=0.01)
+
+
+def test_vref_late_clk_ok_before_vref(tmp_path):
+    figures = run_clean(tmp_path, vref_deck(high_after("36u"), clk_ok=high_after("20u", "21u")))
+    assert figures["clk_ok_before_vref"] == 1
+    assert figures["ready_before_vref"] == 0
+
+
+def test_vref_late_no_ready(tmp_path):
+    figures = run_clean(tmp_path, vref_deck("0"))
+    assert figures["ready_rises"] == 0
+    assert figures["vref_at_ready_mv"] == -1
+    assert figures["ready_after_vref_us"] == -1
+
+
+def test_vref_late_missing_node_is_an_error(tmp_path):
+    figures, errors = run_deck(tmp_path, vref_deck("0").replace("bclk_ok clk_ok", "bclk_ok other"))
+    assert errors
+    assert "ready_rises" not in figures
