@@ -22,17 +22,21 @@ xcs1 sense1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrs3 sense1 sense2 vss sky130_fd_pr__res_high_po w=0.35 l=215
 xcs2 sense2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* reference, 0.2225 vdd
-* Twice this ratio holds the xout mean at 0.72 to 0.88 V from 1.62 to 1.98 V, near the middle of the trough and crest margins.
-xrr1 vdd_sw ref vss sky130_fd_pr__res_high_po w=0.35 l=665.5
+* reference, 0.2215 vdd
+* Twice this ratio holds the xout mean at 0.718 to 0.877 V from 1.62 to 1.98 V, near the middle of the
+* trough and crest margins, and centres the mismatch spread (about 5 mV sigma) in the 0.7 to 0.9 V window.
+xrr1 vdd_sw ref vss sky130_fd_pr__res_high_po w=0.35 l=669.5
 xrr2 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=190.5
 
 * servo transconductor
 * about 4 uS per side in weak inversion with a 0.25 uA tail: with the halving and C3 the loop crosses near 40 kHz
 xp3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp4 mirror sense2 tail vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp5 vb ref tail vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7 vb mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Any offset of the pair appears twice at xout, because of the halving.
+* 8/4: W/L of 2 keeps the 4 uS per side, and 32 um2 of gate has half the offset of a 4/2
+xp4 mirror sense2 tail vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp5 vb ref tail vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8/4 like the pair, to keep the mirror's share of the offset small
+xm6 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7 vb mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends

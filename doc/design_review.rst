@@ -175,7 +175,10 @@ names each run).
    * - 4
      - The xout mean sat 16 mV under its upper bound at ff_hot with no mismatch run.
      - medium
-     - Mismatch samples on the servo bench.
+     - Mismatch samples on the servo bench. They showed a 5 mV sigma from the servo's 4/2 pair
+       and 2/2 mirror, doubled by the sense halving, so both are now 8/4 (same W/L, so the same
+       gm and crossover), and the reference is 0.2215 vdd, which centres the spread in the
+       window. Most of the remaining spread comes from the two dividers' resistors.
      - project row xout_mean_mismatch, 20 samples at every corner.
    * - 5
      - The ready trip read 227 mV in a top run at ss, 85 C, 1.62 V, and had no mismatch run.

@@ -136,3 +136,14 @@ vref_late bench ended before ready at ss_cold
     a time constant near 4.7 us, so ready was due near 57 us, after the bench's 55 us stop. The
     circuit does what it should, and the bench now runs to 80 us and prints the time from vref
     passing 100 mV to ready (ready_after_vref_us).
+
+Servo: xout mean under its window over mismatch once extracted
+    On the extracted amplifier, the servo bench's 20 mismatch samples read 689.4 to 737.8 mV at
+    ss_cold (project row xout_mean_mismatch, at least 700 mV) and up to 899.0 mV at ff_hot
+    (at most 900 mV), a sigma of about 11 mV. The servo's 4/2 input pair and 2/2 mirror set most
+    of it, and the sense divider's halving doubles their offset at xout. Both are now 8/4, which
+    keeps the W/L and so the crossover, and the sigma fell to about 5 mV. A 16/2 pair gave the
+    same spread but 3 to 4% of ringing. The reference moved from 0.2225 to 0.2215 vdd to centre
+    the window, and the samples now read 712.5 to 730.3 mV at ss_cold and 872.1 to 891.1 mV at
+    ff_hot (signoff sim of the servo bench, extracted amplifier and regulator).
+

@@ -8,7 +8,7 @@ FIELD = [  # name, length, legs, first head, last head
     ("rs1", 430.0, 18, "xout", "sense1"),
     ("rs2", 430.0, 18, "sense1", "vss"),
     ("rr2", 190.5, 8, "vss", "ref"),
-    ("rr1", 665.5, 28, "ref", "vdd_sw"),
+    ("rr1", 669.5, 28, "ref", "vdd_sw"),
     ("rs3", 215.0, 10, "sense1", "sense2"),
 ]
 MIM_SIDE = 22.0
@@ -51,12 +51,13 @@ def draw(layout):
 
     # servo: nfet mirror, pfet pair flipped above it, tail source beside the pair
     servo_x = rb.bbox().right + 4.0
-    mirror_device = dv.mos_row(layout, "nfet", 1.0, 2.0, ["mirror", "vss", "vb", "vss", "mirror"],
-                               ["mirror"] * 4, top=["mirror", "vb"], tap="vss", name="xm6_xm7")
+    # both rows ABBAABBA, four 2/4 fingers a device
+    mirror_device = dv.mos_row(layout, "nfet", 2.0, 4.0, ["mirror", "vss", "vb", "vss"] * 2 + ["mirror"],
+                               ["mirror"] * 8, top=["mirror", "vb"], tap="vss", name="xm6_xm7")
     mirror_y = xm1.pin("vss", "met2").bottom - mirror_device.pin("vss", "met2").bottom
     mirror = dv.place(top, mirror_device, servo_x, mirror_y)
-    pair_device = dv.mos_row(layout, "pfet", 2.0, 2.0, ["mirror", "tail", "vb", "tail", "mirror"],
-                             ["sense2", "ref", "ref", "sense2"], top=["mirror", "vb"], tap="vdd",
+    pair_device = dv.mos_row(layout, "pfet", 2.0, 4.0, ["mirror", "tail", "vb", "tail"] * 2 + ["mirror"],
+                             ["sense2", "ref", "ref", "sense2"] * 2, top=["mirror", "vb"], tap="vdd",
                              name="xp4_xp5")
     pair_y = mirror.pin("vb").bottom + pair_device.pin("vb").top
     pair = dv.place(top, pair_device, servo_x, pair_y, mirror_x=True)
@@ -216,15 +217,18 @@ def draw(layout):
     stack(top, "met1", "met3", vdd_x, (pair_tap.bottom + pair_tap.top) / 2)
     stack(top, "met2", "met3", vdd_x, (tail_vdd.bottom + tail_vdd.top) / 2)
     vdd_bus = xm2.pin("vdd", "met2")
+    if vdd_x + half > vdd_bus.right:
+        dv.rect(top, "met2", vdd_bus.left, vdd_bus.bottom, vdd_x + half, vdd_bus.top)
     stack(top, "met2", "met3", vdd_x, (vdd_bus.bottom + vdd_bus.top) / 2)
     dv.rect(top, "met3", vdd_x - half, (tail_vdd.bottom + tail_vdd.top) / 2, vdd_x + half,
             (vdd_bus.bottom + vdd_bus.top) / 2)
 
-    # vbp: from xm2's gate bar, between two vdd strips, down to xp3's gate
+    # vbp: xm2's gate bar carried on in li past the row's end, then down to xp3's gate
     tail_gate = tail.pin("vbp", index=1)
     vbp_x = tail_gate.right + 0.3
-    bar = xm2.pin("vbp", index=0)
+    bar = xm2.pin("vbp", index=1)
     bar_y = (bar.bottom + bar.top) / 2
+    dv.rect(top, "li", bar.left, bar.bottom, vbp_x, bar.top)
     stack(top, "li", "met3", vbp_x, bar_y)
     dv.rect(top, "met1", tail_gate.left, tail_gate.bottom, vbp_x, tail_gate.top)
     gate_y = (tail_gate.bottom + tail_gate.top) / 2
