@@ -3,11 +3,11 @@ Crossings
 
 Beyond the three signed-off corners, each block's shortest bench and the top bench were run once
 at the crossings that the specification's ranges allow. The run is ``make crossings`` of
-2026-12-24, which simulates ``sweeps/crossings.toml`` (outside CI). The powerdown block was
-extracted from its layout and the other blocks were schematics (the amplifier and regulator
-were drawn later the same day). The squarer was the first cut with stacked first-stage devices
-that its own runs also use. Limits in brackets are the specification's, or the project's where
-marked.
+2026-12-24 at 16:30 UTC, which simulates ``sweeps/crossings.toml`` (outside CI) with the
+amplifier, regulator, squarer and powerdown blocks extracted from their layouts (capacitance
+only) and the ready comparator as a schematic. The amplifier had its 8/4 servo pair and the
+0.2225 to 0.2215 reference change. Limits in brackets are the specification's, or the
+project's where marked.
 
 .. list-table::
    :header-rows: 1
@@ -19,29 +19,29 @@ marked.
      - tt, passives high
      - tt, passives low
    * - XIN amplitude, mV (300 to 600, goal 360 to 440)
-     - 393.2
-     - 388.3
-     - 389.5
-     - 379.1
-     - 403.3
+     - 399.2
+     - 396.5
+     - 398.1
+     - 385.8
+     - 411.2
    * - lowest xin, mV (project, at least -300)
-     - -88.7
-     - -46.7
-     - -115.6
-     - -53.6
-     - -95.8
+     - -98.0
+     - -60.4
+     - -129.4
+     - -64.3
+     - -108.7
    * - xout trough, mV (project, at least 150)
-     - 242.2
-     - 239.2
-     - 246.1
-     - 337.0
-     - 305.8
+     - 232.4
+     - 225.1
+     - 232.6
+     - 325.4
+     - 292.3
    * - xout crest below vdd, mV (project, at least 250)
-     - 487.4
-     - 489.5
-     - 490.5
-     - 599.1
-     - 574.8
+     - 481.3
+     - 481.6
+     - 482.1
+     - 593.3
+     - 567.4
    * - clock, MHz (15.9 to 16.3)
      - 16.096
      - 16.096
@@ -50,52 +50,58 @@ marked.
      - 16.096
    * - envelope ripple, % (at most 5)
      - 0.0015
-     - 0.0019
+     - 0.0022
+     - 0.0014
      - 0.0013
-     - 0.0014
-     - 0.0014
+     - 0.0015
+   * - envelope overshoot, % (project, at most 10)
+     - 0.0010
+     - 0.0015
+     - 0.0007
+     - 0.0009
+     - 0.0009
    * - run current, uA
-     - 155.6
-     - 147.2
-     - 156.7
-     - 148.1
+     - 160.0
+     - 152.9
      - 162.0
+     - 152.8
+     - 167.6
    * - XIN peak when ready rises on the top bench, mV (information)
-     - 217.7
-     - 202.4
-     - 214.1
-     - 213.5
-     - 216.6
+     - 216.3
+     - 202.2
+     - 213.8
+     - 207.8
+     - 215.5
    * - negative resistance at start-up, ohm (at least 200)
-     - 304.7
-     - 276.8
-     - 283.2
-     - 275.0
-     - 321.7
+     - 294.9
+     - 297.5
+     - 279.2
+     - 260.3
+     - 322.5
    * - start-up bias settling, us (at most 5)
-     - 1.38
-     - 1.43
-     - 1.25
-     - 1.30
-     - 1.15
+     - 1.61
+     - 1.68
+     - 1.46
+     - 1.49
+     - 1.32
    * - peak supply current after en, uA (information)
-     - 631
-     - 858
-     - 798
-     - 1040
-     - 986
+     - 764
+     - 1003
+     - 972
+     - 1216
+     - 1224
    * - duty cycle at 300 mV, % (45 to 55)
-     - 51.83
-     - 48.92
-     - 51.30
-     - 49.93
-     - 49.97
+     - 51.82
+     - 48.91
+     - 51.31
+     - 49.95
+     - 49.96
    * - squarer current, uA (project, at most 45)
-     - 2.74
-     - 2.00
-     - 7.56
-     - 4.91
-     - 5.02
+     - 3.02
+     - 2.20
+     - 8.05
+     - 5.31
+     - 5.46
    * - ready trip on the slow ramp, mV (project, 180 to 220)
      - 199.3
      - 198.7
@@ -109,31 +115,33 @@ marked.
      - 36.5
      - 35.1
    * - xout mean at start-up bias, mV (project, 700 to 900)
-     - 723.3
-     - 723.3
-     - 723.2
-     - 803.6
-     - 803.5
+     - 720.4
+     - 720.3
+     - 720.3
+     - 800.3
+     - 800.3
    * - xout servo undershoot, % (at most 20)
-     - 0.43
-     - 0.41
-     - 1.15
-     - 3.17
-     - 0.41
+     - 0.50
+     - 0.95
+     - 2.60
+     - 4.80
+     - 0.46
    * - law set point, mV (project, 360 to 440)
-     - 391.2
-     - 405.8
-     - 391.9
-     - 389.6
-     - 403.3
+     - 398.7
+     - 417.4
+     - 402.7
+     - 398.3
+     - 413.2
    * - power-down current, uA (at most 0.5 at ff_hot)
-     - 0.00018
+     - 0.00015
      - 0.00005
-     - 0.00029
+     - 0.00026
      - 0.00008
      - 0.00008
 
 Every block works at every crossing and every figure is inside its limit. The ready trip on the
-top bench reads 15 to 19 mV above the slow-ramp trip at the hot crossings. It takes the
-amplitude of the cycle in which ready rises while the envelope is still growing, which we take to
-be the cause. The first cut's 227 mV at ss, 85 C, 1.62 V was not rerun to confirm that.
+top bench reads 3 to 17 mV above the slow-ramp trip. It takes the amplitude of the cycle in
+which ready rises while the envelope is still growing, which we take to be the cause. The first
+cut's 227 mV at ss, 85 C, 1.62 V now reads 216.3 mV there. The peak supply current after en is
+the whole macro's (the startup bench's inrush_ua), and reaches 1.22 mA at tt with low passives
+for under a microsecond.
