@@ -143,5 +143,5 @@ Every block works at every crossing and every figure is inside its limit. The re
 top bench reads 3 to 17 mV above the slow-ramp trip. It takes the amplitude of the cycle in
 which ready rises while the envelope is still growing, which we take to be the cause. The first
 cut's 227 mV at ss, 85 C, 1.62 V now reads 216.3 mV there. The peak supply current after en is
-the whole macro's (the startup bench's inrush_ua), and reaches 1.22 mA at tt with low passives
-for under a microsecond.
+the whole macro's (the startup bench's inrush_ua), and reaches 1.22 mA at tt with low passives.
+Its duration was not measured.
