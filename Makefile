@@ -59,9 +59,19 @@ extracted: layout
 	        build/extracted/$${block}_merged.spice || exit 1; \
 	done
 
-# Full-Q restart from 100 mV at tt alone, about 13 minutes; signoff run holds it in CI too.
+# Full-Q restart from 100 mV at tt alone, about 20 minutes; signoff run holds it in CI too.
 restart: build
 	signoff sim $(CONFIG) restart --corner tt --samples 0
 
 clean:
 	rm -rf build
+
+.PHONY: logic flow
+
+# the qualifier's logic bench in Icarus and Verilator, about 20 seconds
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+# the stock ORFS flow on the qualifier, about 2 minutes
+flow:
+	signoff sim $(CONFIG) flow --corner tt

@@ -13,12 +13,14 @@ xcrystal xin xout crystal q=50000 kick_v=750 kick_t=10n
 
 * Trapezoidal integration here, not the configuration's gear: at a 0.5 ns step gear damps a
 * full-Q crystal to about half its Q, while trap keeps it within 0.2% of a 0.1 ns reference.
+* A 1 ns step runs a third faster on the extracted blocks than 0.5 ns and gives the same xin
+* envelope within 0.05 mV over the first 40 us.
 .option method=trap
 
 .control
 set num_threads=1
 save v(xin) v(xout) v(clk_raw) v(clk_out) v(ready) i(vsupply) i(vamplifier)
-tran 0.5n 400u
+tran 1n 400u
 let xin = v(xin)
 let xout = v(xout)
 let clk_raw = v(clk_raw)

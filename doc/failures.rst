@@ -147,3 +147,11 @@ Servo: xout mean under its window over mismatch once extracted
     the window, and the samples now read 712.5 to 730.3 mV at ss_cold and 872.1 to 891.1 mV at
     ff_hot (signoff sim of the servo bench, extracted amplifier and regulator).
 
+
+Restart bench out of time on the extracted blocks
+    The full-Q restart bench, which took about 13 minutes on the schematics, did not finish
+    within its 25 minutes at tt once the amplifier, regulator and squarer were extracted. A
+    40 us slice ran in 208 s with the extracted squarer and 203 s with its schematic, so the
+    squarer is not the cause, and the run is just slower with the extracted parasitics. At a
+    1 ns step the same slice ran in 138 s, and the xin envelope agreed within 0.05 mV (trap
+    keeps the crystal's Q at that step). The bench now runs at 1 ns, with 30 minutes allowed.

@@ -4,9 +4,10 @@
 // programmed number of cycles. The asynchronous ready is synchronised to
 // clk_raw, and a 12-bit counter counts clk_raw cycles while it is high,
 // restarting from zero whenever it drops. After exactly 16 << count_select
-// counted cycles a release flop clocked on the falling edge of clk_raw opens
-// the gate, so clk_out starts with a whole high pulse and then runs until en
-// falls. en low clears every register asynchronously.
+// counted cycles a release flop and a gate latch open the gate during a low
+// phase, so clk_out starts with a whole high pulse and then runs until en
+// falls. en low clears every register asynchronously, and the latch lets a
+// high pulse in progress finish.
 module clock_qualifier (
     input  logic       en,
     input  logic       clk_raw,
@@ -20,7 +21,9 @@ module clock_qualifier (
     logic [11:0] count;
     logic [11:0] target;
     logic        reached;
+    logic        reaching;
     logic        released;
+    logic        gate;
 
     // ready synchroniser
     always_ff @(posedge clk_raw or negedge en) begin
@@ -46,17 +49,28 @@ module clock_qualifier (
             count <= count + 12'd1;
     end
 
-    // release on the low phase
-    // The falling-edge flop changes only while clk_raw is low, so the AND
-    // below cannot glitch. Once set it ignores ready until en falls.
-    always_ff @(negedge clk_raw or negedge en) begin
+    // release
+    // The release flop sets on the rising edge that brings the count to its
+    // target, and the gate latch passes it on when clk_raw falls, so clk_out
+    // rises first at the next rising edge. The latch is open only while
+    // clk_raw is low, as in a clock-gating cell. en falling in a high phase
+    // therefore lets that pulse finish, and released is a whole half period
+    // old when the latch opens, so no time is borrowed through it.
+    assign reaching = reached || (ready_sync[1] && count + 12'd1 >= target);
+
+    always_ff @(posedge clk_raw or negedge en) begin
         if (!en)
             released <= 1'b0;
-        else if (reached)
+        else if (reaching)
             released <= 1'b1;
     end
 
-    assign clk_out = released & clk_raw;
-    assign clk_ok  = released;
+    always_latch begin
+        if (!clk_raw)
+            gate <= released;
+    end
+
+    assign clk_out = gate & clk_raw;
+    assign clk_ok  = gate & released;
 
 endmodule

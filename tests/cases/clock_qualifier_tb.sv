@@ -73,6 +73,17 @@ module clock_qualifier_tb;
         forever #(HALF_PERIOD) clk_raw = ~clk_raw;
     end
 
+    // last pulse
+    // A high phase of clk_raw in progress when en falls runs to its end on
+    // clk_out, so that clk_out never gives a runt.
+    bit last_pulse = 1'b0;
+
+    always @(negedge en)
+        last_pulse = (clk_raw === 1'b1);
+
+    always @(negedge clk_raw)
+        last_pulse = 1'b0;
+
     // edge bookkeeping, sampled 1 ns after each rising edge
     always @(posedge clk_raw) begin
         edge_index = edge_index + 1;
@@ -80,7 +91,7 @@ module clock_qualifier_tb;
         if (dut.ready_sync[1] === 1'b1 && !sync_previous)
             sync_rise_edge = edge_index;
         sync_previous = (dut.ready_sync[1] === 1'b1);
-        if (clk_out === 1'b1 && out_rise_edge < 0)
+        if (clk_out === 1'b1 && out_rise_edge < 0 && !last_pulse)
             out_rise_edge = edge_index;
     end
 
@@ -100,9 +111,9 @@ module clock_qualifier_tb;
                 if (check_known)
                     fail($sformatf("unknown output sampled, clk_out=%b clk_ok=%b", clk_out, clk_ok));
             end
-            if (check_known && en === 1'b0 && (clk_out !== 1'b0 || clk_ok !== 1'b0))
+            if (check_known && en === 1'b0 && (clk_ok !== 1'b0 || (clk_out !== 1'b0 && !last_pulse)))
                 fail("output high while en is low");
-            if (check_known && clk_out === 1'b1 && clk_ok !== 1'b1)
+            if (check_known && clk_out === 1'b1 && clk_ok !== 1'b1 && !last_pulse)
                 fail("clk_out high without clk_ok");
             #0.5;
         end
@@ -250,7 +261,7 @@ module clock_qualifier_tb;
                 repeat (3) next_edge();
                 @(posedge clk_raw);
                 #(phases[i]) en = 1'b0;
-                #0.01 expect_outputs(1'b0, 1'b0, $sformatf("en fell %0.2f ns after the edge", phases[i]));
+                #0.01 expect_outputs(clk_raw, 1'b0, $sformatf("en fell %0.2f ns after the edge", phases[i]));
                 out_rise_edge = -1;
                 repeat (3) next_edge();
                 expect_outputs(1'b0, 1'b0, "en held low");

@@ -1,0 +1,109 @@
+"""Output parsing of the logic bench, and its reset test on a qualifier with a flop left uncleared."""
+
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("run_logic", ROOT / "benches" / "logic" / "run_logic.py")
+run_logic = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run_logic)
+
+
+def bench_log(errors, error_lines=()):
+    lines = list(error_lines)
+    for select in range(8):
+        for kind in ("count", "chatter", "late", "abort"):
+            edges = -1 if kind == "abort" else (16 << select) + 1
+            lines.append(f"trace {kind} select={select} release_edges={edges} pulses=13 runts=0 en_phase=0")
+    lines.append(f"errors = {errors}")
+    lines.append("- qualifier_bench.sv:290: Verilog $finish")
+    return "\n".join(lines) + "\n"
+
+
+# bench output
+
+def test_parse_good_log():
+    errors, compared = run_logic.parse_bench(bench_log(0))
+    assert errors == 0
+    assert len(compared) == run_logic.SCENARIOS + 1
+    assert not any("$finish" in line for line in compared)
+
+
+def test_parse_reads_a_nonzero_count():
+    log = bench_log(3, ["ERROR at 2510124 ps: runt pulse on clk_out, high for 100 ps"] * 3)
+    errors, compared = run_logic.parse_bench(log)
+    assert errors == 3
+    assert sum(line.startswith("ERROR") for line in compared) == 3
+
+
+@pytest.mark.parametrize("damage", [
+    lambda log: log.replace("errors = 0\n", ""),
+    lambda log: log.replace("errors = 0", "errors = none"),
+    lambda log: log.replace("errors = 0", "errors: 0"),
+    lambda log: log + "errors = 0\n",
+    lambda log: log.replace("trace abort select=7", "tr4ce abort select=7"),
+    lambda log: log.split("trace late select=7")[0] + "errors = 0\n",
+    lambda log: "",
+])
+def test_parse_rejects_garbled_or_missing(damage):
+    with pytest.raises(ValueError):
+        run_logic.parse_bench(damage(bench_log(0)))
+
+
+def test_simulator_differences():
+    lines = ["trace count select=0 release_edges=17", "errors = 0"]
+    assert run_logic.mismatches(lines, list(lines)) == 0
+    assert run_logic.mismatches(lines, ["trace count select=0 release_edges=16", "errors = 0"]) == 1
+    assert run_logic.mismatches(lines, lines[:1]) == 1
+
+
+# reset test output
+
+def test_parse_reset():
+    assert run_logic.parse_reset("reset_samples = 7313\nreset_unknowns = 0\n") == 0
+    assert run_logic.parse_reset("reset_samples = 7313\nreset_unknowns = 12\n") == 12
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reset_samples = 7313\n",
+    "reset_unknowns = 0\n",
+    "reset_samples = 0\nreset_unknowns = 0\n",
+    "reset_samples = 7313\nreset_unknowns = x\n",
+    "reset_samples = 7313\nreset_unknowns = 0\nreset_unknowns = 0\n",
+])
+def test_parse_reset_rejects(text):
+    with pytest.raises(ValueError):
+        run_logic.parse_reset(text)
+
+
+# reset test in Icarus
+
+@pytest.fixture
+def icarus():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+
+
+def test_reset_clean(icarus, tmp_path):
+    assert run_logic.reset_unknowns(tmp_path, run_logic.RTL) == 0
+
+
+def test_reset_catches_a_flop_without_its_clear(icarus, tmp_path):
+    # the release flop loses its asynchronous clear, in a copy
+    cleared = ("    always_ff @(posedge clk_raw or negedge en) begin\n"
+               "        if (!en)\n"
+               "            released <= 1'b0;\n"
+               "        else if (reaching)\n")
+    uncleared = ("    always_ff @(posedge clk_raw) begin\n"
+                 "        if (reaching)\n")
+    source = run_logic.RTL.read_text()
+    assert source.count(cleared) == 1
+    copy = tmp_path / "clock_qualifier.sv"
+    copy.write_text(source.replace(cleared, uncleared))
+
+    assert run_logic.reset_unknowns(tmp_path, copy) > 0
