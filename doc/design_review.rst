@@ -274,3 +274,17 @@ release (xin moves by millivolts, not the 0.5 V that the plan feared), the resta
 temperature flatness, the full-Q loop (about 90 degrees), the detector's slow release against
 the envelope's decay, headroom at 1.62 V, the reference start-up, leakage in power-down and the
 vref ripple.
+
+The qualifier's last pulse
+--------------------------
+
+The logic bench found that clk_out was cut short when en fell during a high phase of clk_raw,
+and the qualifier now holds the pulse in progress with a gate latch (see the design failures).
+That bench drives the qualifier from a behavioural core whose clock runs on for three cycles
+after en falls. In the macro, the powerdown block clamps clk_raw to vss with a 1/0.15 nfet as
+soon as en falls, and vdd_sw turns off, so the analog clk_raw itself ends the high phase and
+the last clk_out pulse can still be short. This was found by reading the powerdown netlist
+against the bench, and no transistor run of en falling during a high phase has been made. The
+integrator's rule is to move the system clock off clk_out before clearing en. Delaying the
+clamp and the vdd_sw switch by one clk_raw period after the qualifier has closed its gate
+would remove the rule, at the cost of a delayed power-down.

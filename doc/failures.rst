@@ -155,3 +155,17 @@ Restart bench out of time on the extracted blocks
     squarer is not the cause, and the run is just slower with the extracted parasitics. At a
     1 ns step the same slice ran in 138 s, and the xin envelope agreed within 0.05 mV (trap
     keeps the crystal's Q at that step). The bench now runs at 1 ns, with 30 minutes allowed.
+
+Qualifier cut the last clk_out pulse when en fell
+    The new logic bench drops en at several phases of clk_raw around a behavioural core that
+    keeps its clock running for three cycles. With clk_out = released AND clk_raw, and released
+    cleared at once by en, a fall 0.1, 5 or 20 ns into a high phase left a runt on clk_out
+    (14 in each simulator). A latch that is open only while clk_raw is low now sits between the
+    release flop and the AND gate, as in a clock-gating cell, so the pulse in progress finishes.
+    A first version kept the release flop on the falling edge, and the flow then reported a
+    worst setup slack of exactly 0 ns, which was the latch borrowing 1.08 ns of its 30.84 ns.
+    The release flop now sets on the rising edge that brings the count to its target, so the
+    latch sees released half a period before it opens. The release still comes after exactly
+    16 << count_select counted cycles, and the flow's worst slack is 0.187 ns (fast hold) with
+    16.2 ns of setup slack. The old Icarus testbench expected clk_out low at once when en fell,
+    and now expects the pulse in progress to finish.
