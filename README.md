@@ -1,8 +1,9 @@
 # lemxtalclock
 
 lemxtalclock is a 16 MHz Pierce crystal-oscillator hard macro for a microcontroller on SKY130.
-A single NMOS sustains the crystal, a Vittoz regulator trims its current so that the amplitude
-settles near 430 mV at tt (top bench, schematic), a self-biased inverter squares the XIN sine,
+A single NMOS sustains the crystal, a Vittoz-style regulator trims its current so that the
+amplitude settles between 386 and 412 mV at every corner (top bench, drawn blocks extracted),
+a self-biased inverter squares the XIN sine,
 and a SystemVerilog qualifier releases the clock only after the amplitude has been good for a programmed number of cycles. It
 runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA.
 
@@ -23,39 +24,60 @@ runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA
 
 ## Results
 
-The amplitude is now set by a peak detector on a divider of xin weighed against a vref replica,
+The amplitude is set by a peak detector on a divider of xin weighed against a vref replica,
 with a gain stage ahead of a weak-inversion law, so it is flat over temperature. The figures
-below come from `signoff sim signoff/lemxtalclock.toml BENCH --corner CORNER` runs of
-2026-12-24 on the committed circuits, with the powerdown block extracted and the amplifier,
-regulator, squarer and ready comparator as schematics, except where a line says otherwise. The
-final CI run of this change was not run in this session, so `spec/values.csv` of the next CI
-run is the reference. The crossings are in `doc/crossings.rst`.
+below come from the clean-clone CI run of 2026-12-24 (`.ci/run`, 18:00 to 18:47 UTC, exit 0,
+SIGNOFF PASS for the amplifier, regulator, squarer and powerdown configurations and SIGNOFF OPEN
+for `lemxtalclock` on the two model rows only), read from its `spec/values.csv`. In that run the
+amplifier, regulator, squarer and powerdown are simulated from their extracted layouts
+(capacitance only). The ready comparator and the qualifier's standard cells have no layout, so
+signoff labels most of these runs "schematic". Lines marked otherwise name their own run. The
+crossings are in `doc/crossings.rst`.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| negative resistance at 16 MHz, start-up bias | at least 200 ohm | 296.0 | 270.7 | 326.9 | negres |
-| amplifier bias within 5% after enable | at most 5 us | 1.23 | 1.62 | 0.99 | startup |
-| amplifier peak current after enable (information) | none | 462 uA | 293 uA | 689 uA | startup |
+| negative resistance at 16 MHz, start-up bias | at least 200 ohm | 291.1 | 269.1 | 323.9 | negres |
+| amplifier bias within 5% after enable | at most 5 us | 1.41 | 1.88 | 1.13 | startup |
+| macro peak supply current after enable (information, signoff sim at 18:52 UTC) | none | 1209 uA | 797 uA | 1581 uA | startup |
+| xout servo undershoot after a 2 uA step | at most 20% | 2.22 | 0.89 | 1.41 | servo |
 | qualified clock frequency, Q = 1,000 crystal | 15.9 to 16.3 MHz | 16.096 | 16.096 | 16.096 | top |
-| steady XIN amplitude, peak | 300 to 600 mV | 389.9 | 380.9 | 402.3 | top |
-| envelope ripple over the last 20 us | at most 5% | 0.0014 | 0.0024 | 0.0010 | top |
-| envelope overshoot after the kick (project) | at most 10% | 0.0005 | 0.0013 | 0.0007 | top |
-| running supply current | at most 250 uA at tt | 154.1 | 143.1 | 182.2 | top |
-| xout trough at 1.62 V (project) | at least 150 mV | 243.1 | 249.9 | 228.5 | top |
-| lowest xin (project) | at least -300 mV | -72.3 | -1.0 | -140.2 | top |
-| regulator law set point (project) | 360 to 440 mV | 395.5 | 399.1 | 399.4 | regulator_law |
-| law set point over 20 mismatch samples (project) | 360 to 440 mV | 387.2 to 403.6 | 391.2 to 407.7 | 391.1 to 407.2 | regulator_law |
-| ready trip on a slow ramp (project) | 180 to 220 mV | 199.4 | 194.4 | | ready_trip |
-| ready trip over 10 mismatch samples (project) | 180 to 220 mV | | 186.1 to 197.6 | | ready_trip |
-| xout mean over 20 mismatch samples (project) | 700 to 900 mV | 792.7 to 819.6 | 712.8 to 739.0 | 872.8 to 900.0 | servo |
-| ready and clk_ok with vref missing (project) | never high | 0 | 0 | | vref_late |
-| power-down supply current | at most 0.5 uA at ff_hot | | | 0.0004 | powerdown |
+| steady XIN amplitude, peak | 300 to 600 mV | 397.2 | 385.8 | 411.6 | top |
+| envelope ripple over the last 20 us | at most 5% | 0.0017 | 0.0025 | 0.0011 | top |
+| envelope overshoot after the kick (project) | at most 10% | 0.0012 | 0.0015 | 0.0007 | top |
+| running supply current | at most 250 uA at tt | 159.2 | | | top |
+| xout trough at 1.62 V (project) | at least 150 mV | 231.0 | 240.3 | 215.0 | top |
+| lowest xin, corner supply / 1.62 V (project) | at least -300 mV | -84.2 / -81.6 | -8.8 / -8.8 | -155.3 / -153.3 | top |
+| xout crest below vdd, corner supply / 1.62 V (project) | at least 250 mV | 581.9 / 483.3 | 493.1 / 493.1 | 668.6 / 467.4 | top |
+| duty cycle at 300 mV | 45 to 55% | 49.94 | 48.63 | 50.25 | squarer |
+| duty cycle over 30 mismatch samples | 45 to 55% | 49.18 to 51.30 | 47.29 to 50.31 | 49.48 to 51.45 | squarer |
+| squarer current (project) | at most 45 uA | 5.35 | 1.88 | 29.11 | squarer |
+| regulator law set point (project) | 360 to 440 mV | 404.7 | 406.3 | 410.6 | regulator_law |
+| law set point over 20 mismatch samples (project) | 360 to 440 mV | 390.5 to 416.1 | | | regulator_law |
+| xout mean at start-up bias (project) | 700 to 900 mV | 800.3 | 720.4 | 880.3 | servo |
+| xout mean over 20 mismatch samples (project) | 700 to 900 mV | 792.2 to 810.7 | 712.5 to 730.3 (a) | 872.1 to 891.1 (a) | servo |
+| ready trip on a slow ramp (project) | 180 to 220 mV | 199.4 | 194.4 | 202.1 | ready_trip |
+| ready trip over 10 mismatch samples (project) | 180 to 220 mV | 190.3 to 203.1 | | | ready_trip |
+| ready hysteresis (project) | 10 to 60 mV | 35.7 | 27.7 | 38.7 | ready_trip |
+| ready and clk_ok high with vref at 0 V (project) | never | 0 / 0 | 0 / 0 | 0 / 0 | vref_late |
+| ready rises once vref arrives (project) | at least once | 1 | 1 | 1 | vref_late |
+| XIN peak at the first ready, full-Q restart from 100 mV (project) | 180 to 220 mV | 193.6 (one rise) | | | restart |
+| power-down supply current | at most 0.5 uA at ff_hot | | | 0.00036 | powerdown |
+| qualifier bench errors, Icarus and Verilator / unknowns after reset | 0 / 0 | 0 / 0 | | | logic |
+| qualifier worst slack (slow and fast, 5% derate) / route violations | at least 0 ns / 0 | 0.187 ns / 0 | | | flow |
 
-Blank cells were not run in this session. The top runs above had the squarer's first cut with
-stacked first-stage devices. The amplifier and regulator were drawn last, and their extracted
-runs are in their own configurations (`signoff/amplifier.toml`, `signoff/regulator.toml`, both
-SIGNOFF PASS with zero DRC errors and an LVS match). The whole core on extracted blocks had not
-finished when this session ended.
+(a) The CI run holds the mismatch rows of the project at tt only. These two come from
+`signoff sim signoff/lemxtalclock.toml servo --corner C` runs of 16:25 UTC on the same circuit.
+Blank cells were not run. The model's rows (time to clock, model agreement and the phase-noise
+estimate) are not built yet and stand in `signoff/pending`.
+
+Each drawn block has its own configuration in `signoff/` (SIGNOFF PASS in the same CI run,
+zero DRC errors in KLayout and Magic and an LVS match in netgen), and its layout is drawn by
+`layout/draw.py`. Areas from that run: amplifier 4197 um2, regulator 20414 um2, squarer 1275 um2,
+powerdown 12157 um2.
+
+| amplifier | regulator | squarer | powerdown |
+|---|---|---|---|
+| ![amplifier](doc/plots/layout_amplifier.png) | ![regulator](doc/plots/layout_regulator.png) | ![squarer](doc/plots/layout_squarer.png) | ![powerdown](doc/plots/layout_powerdown.png) |
 
 Only the last line of `signoff run` decides: only SIGNOFF PASS is signed off. The project ends
 SIGNOFF OPEN while any row stands in `signoff/pending`.
@@ -82,19 +104,19 @@ also saved arm and the precharge gate, run at each corner on the schematic.
 ## Operation
 
 When en rises, the regulator starts at zero amplitude and gives the amplifier its largest
-current (289 uA at tt on the startup bench). For 1.5 to 2.1 us (1.75 us at tt) the precharge
-shorts xin to xout and Rb, so the gate
-lands on its bias at once. The amplitude then grows, the sense transistor's mean current rises
-with it, and the loop cuts the amplifier current until the amplitude settles. A slow servo holds
-the xout mean near 0.445 vdd, so the drain keeps its headroom, except at fast, hot and 1.62 V
-(see Headroom at low supply). ready rises
-when the detected XIN peak passes vref, and the qualifier counts 16 << count_select cycles of
-clk_raw before it lets clk_out through on a low phase. With en low, vbp is held at vdd, xin, xout,
-clk_raw and ready are held at vss, and vdd_sw is off.
+current (266 uA at tt on the startup bench, extracted blocks). For 1.5 to 2.1 us the precharge
+shorts xin to xout and Rb, so the gate lands on its bias at once. The amplitude then grows. The
+regulator's own peak detector, on a capacitive divider of xin, is weighed against a replica at
+vref, and a gain stage drives a weak-inversion law that cuts the amplifier current until the
+amplitude sits near 400 mV. A slow servo holds the xout mean at 0.443 vdd, so the drain keeps
+its headroom at 1.62 V. ready rises when the ready comparator's detector passes vref, and only
+while vref itself is present. The qualifier then counts 16 << count_select cycles of clk_raw and
+opens its gate during a low phase, so clk_out starts with a whole pulse. With en low, vbp is held
+at vdd, xin, xout, clk_raw and ready are held at vss, and vdd_sw is off.
 
-The plan placed the peak detector and its replica in the regulator. They now sit in the ready
-comparator, which needs them alone, and the regulator senses XIN through its own capacitive
-divider.
+When en falls, the qualifier lets a clk_out pulse in progress finish, but powerdown clamps
+clk_raw at once, so the last pulse of the macro can still be short. Move the system clock off
+clk_out before clearing en.
 
 ## Set-up and use
 
@@ -102,26 +124,35 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the qualifier for co-simulation and runs the top bench at tt, printing its figures |
+| `make` | builds the qualifier for co-simulation, draws and extracts the blocks, and runs the top bench at tt, printing its figures |
 | `make test` | what CI runs: the build, pytest, `signoff run` on each configuration in `signoff/`, and the pending list |
 
-`make restart` runs the full-Q restart bench alone at tt (about 13 minutes), which CI also runs
-inside `signoff run`.
+Other targets: `make restart` runs the full-Q restart bench alone at tt (about 20 minutes),
+`make logic` the qualifier's bench, `make flow` the stock OpenROAD flow on the qualifier (about
+2 minutes), `make layout` the GDS of the drawn blocks in `build/gds`, and `make crossings` the
+crossings of `doc/crossings.rst` (about 12 minutes on eight cores). CI runs the first four inside
+`signoff run`.
 
-CI calls `.ci/run`, which installs the Python packages in `requirements.txt` (numpy, pytest) and
-the Debian packages it needs, then runs `make test`.
+CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and the Debian
+packages it needs, then runs `make test`. The last CI run took 47 minutes on a machine shared
+with other work, against the specification's aim of 30 minutes.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation
-libraries, Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and
-`signoff`, the sign-off command, which judges every figure against the specification's limits.
+libraries, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK
+under `$PDK_ROOT`, Python 3, and `signoff`, the sign-off command, which judges every figure
+against the specification's limits.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells | one hand-written subcircuit a block, and `xtal_core.spice`, which wires them |
+| layout | `draw.py` and one drawing script a block, the device functions, the finger merge for the core's benches, and the plot script |
 | rtl | `clock_qualifier.sv` |
-| benches | ngspice decks, the bench crystal, the co-simulation wrapper and the top bench's measurement script |
-| signoff | `lemxtalclock.toml`, the specification's limits, and `pending` |
-| doc | design review and design failures |
+| benches | ngspice decks, the bench crystal, the co-simulation wrapper, the top bench's measurement script, and the qualifier's bench in `logic/` |
+| flow | the ORFS configuration and script for the qualifier |
+| signoff | `lemxtalclock.toml`, one configuration a drawn block, the specification's limits, and `pending` |
+| sweeps | the crossings configuration, run outside CI |
+| doc | design review, design failures, crossings and layout plots |
 | tests | pytest tests, test inputs in `cases/`, planted faults in `faults/` |
