@@ -288,3 +288,15 @@ against the bench, and no transistor run of en falling during a high phase has b
 integrator's rule is to move the system clock off clk_out before clearing en. Delaying the
 clamp and the vdd_sw switch by one clk_raw period after the qualifier has closed its gate
 would remove the rule, at the cost of a delayed power-down.
+
+The model's sample deck
+-----------------------
+
+Two parts of the model bench's sample deck are bench constructs, not the macro. Threshold shifts
+of the sustaining nfet and the pfet source are DC sources in series with their gates, in a copy
+of the extracted amplifier. In the same copy, a 12 uS transconductor drives xin from the servo's
+own sense and reference nets, so that the 40 kHz servo settles within the 10 us of a sample
+instead of more than 20 us. It holds the same xout mean, and the figures that the model predicts
+are checked against a transistor run of the unmodified core at Q = 1,000 in the same bench
+(model_agreement, 0.30% at tt in the signoff sim of 18:54 UTC). The squarer and the comparator
+are left out of the samples, which moved Rneg by 0.3 ohm at ff_hot.

@@ -169,3 +169,13 @@ Qualifier cut the last clk_out pulse when en fell
     16 << count_select counted cycles, and the flow's worst slack is 0.187 ns (fast hold) with
     16.2 ns of setup slack. The old Icarus testbench expected clk_out low at once when en fell,
     and now expects the pulse in progress to finish.
+
+Model: active learning misses the sinc peaks
+    On the two shifted sinc functions of the fitting paper's Figure 4, the sample selection put
+    only 5 and 6 of 40 samples within distance 1 of the two peaks at seed 0, against 8 wanted,
+    and 2 to 8 over seeds 0 to 5 with the distance weighted 8 to 1 against the output distance.
+    Equal weights, up to 16 to 4, 6 to 14 initial samples, single picks, a rational basis and
+    another batch rule gave the same picture. The hinge-basis fit does not follow the narrow main
+    lobes, so a peak is found late or not at all. The test stays in as a listed miss (strict
+    xfail), and the bench uses equal weights, with which the sigmoid test of Figure 3 reaches
+    0.34% NMSE after 25 samples.

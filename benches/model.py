@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""lemxtalclock model bench: samples the amplifier and regulator, fits them, and predicts the amplitude and time to clock."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# The script's own folder would shadow the model package with this file, so the project's root
+# takes its place on the path.
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[0] = str(ROOT)
+
+from model import active, bench, envelope, samples  # noqa: E402
+from model import fit as fitting  # noqa: E402
+from model.bench import BenchError  # noqa: E402
+
+# crystal
+RM_OHM = 40.0
+FULL_Q = 50000
+LOW_Q = 1000
+FS_HZ = 16e6
+
+# time to clock
+START_AMPLITUDE_V = 1e-3
+READY_AMPLITUDE_V = 0.2
+SYNC_CYCLES = 2
+COUNT_CYCLES = 2048
+ENVELOPE_STEPS = 4000
+
+# sampling: at most 40 a corner, two at a time
+INITIAL_SAMPLES = 16
+TOTAL_SAMPLES = 40
+BATCH = 2
+
+# Inputs are learnt and fitted on [0, 1]. The drive current sets XIN from about 10 to 600 mV,
+# and the fits take the measured XIN amplitude in its place.
+INPUT_NAMES = ("drive", "vdd", "temp", "nshift", "pshift")
+FIT_NAMES = ("amplitude", "vdd", "temp", "nshift", "pshift")
+DRIVE_A = (40e-6, 2.1e-3)
+VDD_SPAN = 0.05
+TEMP_SPAN_C = 10.0
+SHIFT_SPAN_V = 0.02
+AMPLITUDE_SCALE_V = 0.6
+
+# Rneg change between the last two microseconds of a sample, counted as unsettled. Above the
+# set point the law has cut the current to a few percent and the vbp kick keeps Rneg moving.
+UNSETTLED_OHM = 1.0
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def physical(unit, vdd, temp):
+    drive, supply, temperature, nshift, pshift = unit
+    return {
+        "drive_a": DRIVE_A[0] + drive * (DRIVE_A[1] - DRIVE_A[0]),
+        "vdd": vdd * (1 + VDD_SPAN * (2 * supply - 1)),
+        "temp": temp + TEMP_SPAN_C * (2 * temperature - 1),
+        "nshift": SHIFT_SPAN_V * (2 * nshift - 1),
+        "pshift": SHIFT_SPAN_V * (2 * pshift - 1),
+    }
+
+
+def motional_inductance(q):
+    return q * RM_OHM / (2 * math.pi * FS_HZ)
+
+
+class Sampler:
+    """The function that model.active.learn calls: one ngspice run a row, two at a time."""
+
+    def __init__(self, folder, header, netlist, amplifier, vdd, temp):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.amplifier = amplifier
+        self.vdd = vdd
+        self.temp = temp
+        self.records = []
+
+    def __call__(self, rows):
+        rows = np.atleast_2d(rows)
+        runs = []
+        for row in rows:
+            index = len(self.records) + len(runs)
+            point = physical(row, self.vdd, self.temp)
+            deck = bench.sample_deck(f"{index:02d}", self.header, self.netlist, self.amplifier,
+                                     point)
+            runs.append(bench.Run(self.folder / f"sample_{index:02d}", deck))
+        bench.run_all(runs)
+        outputs = []
+        for row, run in zip(rows, runs):
+            figures = bench.measure_sample(run.table(["xin", "pins", "drive", "isupply"]))
+            self.records.append((np.array(row, dtype=float), figures))
+            outputs.append(figures["rneg_ohm"])
+        return np.array(outputs)
+
+    def record(self, row):
+        for unit, figures in self.records:
+            if np.allclose(unit, row, rtol=0, atol=1e-12):
+                return figures
+        raise BenchError("learn returned an input that was never simulated")
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist_path = environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    runs = folder / "runs"
+
+    amplifier = folder / "amplifier_model.spice"
+    amplifier.write_text(bench.shifted_amplifier(Path(netlist_path).read_text()))
+
+    # samples, picked by the paper's criteria
+    sampler = Sampler(runs, header, netlist_path, amplifier, vdd, temp)
+    learnt, _, _ = active.learn(sampler, [(0.0, 1.0)] * len(INPUT_NAMES), INITIAL_SAMPLES,
+                                TOTAL_SAMPLES, seed=seed, batch=BATCH)
+    records = [sampler.record(row) for row in learnt]
+    amplitudes = np.array([figures["xin_amplitude_v"] for figures in records])
+    rneg = np.array([figures["rneg_ohm"] for figures in records])
+    supply = np.array([figures["supply_a"] for figures in records])
+    drift = np.array([figures["drift_ohm"] for figures in records])
+
+    physical_rows = np.array([[point[key] for key in ("drive_a", "vdd", "temp", "nshift", "pshift")]
+                              for point in (physical(row, vdd, temp) for row in learnt)])
+    samples.save(folder / "samples.csv", ["drive_a", "vdd_v", "temp_c", "nshift_v", "pshift_v"],
+                 physical_rows, ["xin_amplitude_v", "rneg_ohm", "supply_a"],
+                 np.column_stack([amplitudes, rneg, supply]))
+
+    # fits against the measured XIN amplitude
+    inputs = np.array(learnt, dtype=float)
+    inputs[:, 0] = amplitudes / AMPLITUDE_SCALE_V
+    rneg_fit = fitting.fit(inputs, rneg, seed=seed)
+    supply_fit = fitting.fit(inputs, supply, seed=seed)
+
+    # Below the smallest sample the amplifier is linear, so Rneg is held at its value there
+    # rather than extrapolated.
+    low, high = amplitudes.min(), amplitudes.max()
+
+    def nominal(amplitude):
+        return np.array([[min(max(amplitude, low), high) / AMPLITUDE_SCALE_V, 0.5, 0.5, 0.5, 0.5]])
+
+    def rneg_of_amplitude(amplitude):
+        return float(rneg_fit.predict(nominal(amplitude))[0])
+
+    if not rneg_of_amplitude(low) > RM_OHM > rneg_of_amplitude(high):
+        raise BenchError(f"the fitted Rneg does not cross {RM_OHM:g} ohm between "
+                         f"{low * 1e3:.0f} and {high * 1e3:.0f} mV")
+    # Rm is the same at both Q, so the envelope settles at one root; Lm sets only how fast.
+    # Each Q's envelope is also solved from 1 mV over about six times its growth time.
+    steady = envelope.steady_amplitude(rneg_of_amplitude, RM_OHM, low, high)
+    if steady <= READY_AMPLITUDE_V:
+        raise BenchError(f"the model settles at {steady * 1e3:.0f} mV, below the ready trip")
+    solved = {}
+    for q in (LOW_Q, FULL_Q):
+        lm = motional_inductance(q)
+        growth = envelope.time_to_amplitude(rneg_of_amplitude, RM_OHM, lm, START_AMPLITUDE_V,
+                                            READY_AMPLITUDE_V)
+        _, amplitude = envelope.solve(rneg_of_amplitude, RM_OHM, lm, START_AMPLITUDE_V,
+                                      6 * growth, ENVELOPE_STEPS)
+        solved[q] = amplitude[-1]
+
+    # transistor run beside the bias settling and the noise runs
+    kick_v = bench.KICK_V_PER_V * steady
+    core = bench.Run(runs / "core", bench.core_deck(ROOT, header, netlist_path, vdd, temp, kick_v))
+    startup = bench.Run(runs / "startup", bench.startup_deck(ROOT, header, netlist_path, vdd, temp))
+    core_noise = bench.Run(runs / "core_noise",
+                           bench.core_noise_deck(ROOT, header, netlist_path, vdd, temp))
+    squarer_noise = bench.Run(runs / "squarer_noise",
+                              bench.squarer_noise_deck(header, netlist_path, vdd, temp))
+    bench.run_all([core, startup, core_noise, squarer_noise])
+
+    transistor = bench.measure_core(core.table(["xin", "isupply"]))
+    settle_s = bench.measure_startup(startup.table(["iamp"]))
+    lm_full = motional_inductance(FULL_Q)
+    growth_s = envelope.time_to_amplitude(rneg_of_amplitude, RM_OHM, lm_full, START_AMPLITUDE_V,
+                                          READY_AMPLITUDE_V)
+    time_to_clock_s = envelope.time_to_clock(
+        rneg_of_amplitude, RM_OHM, lm_full, a_start=START_AMPLITUDE_V, a_ready=READY_AMPLITUDE_V,
+        bias_settle_s=settle_s, sync_cycles=SYNC_CYCLES, count=COUNT_CYCLES, f_hz=FS_HZ)
+    error_pct = abs(steady - transistor["amplitude_v"]) / transistor["amplitude_v"] * 100
+
+    # Phase-noise floor, an estimate. Additive noise at xin 1 MHz from the carrier gives
+    # L = S_v / A^2, since the full-Q crystal's half bandwidth is only 160 Hz. The squarer's
+    # first stage samples its own wideband noise at each crossing, which folds in as
+    # sigma^2 / (2 A^2 f0), with sigma^2 its output noise over its band referred to xin by its
+    # gain at 16 MHz. Both are small-signal at the enabled operating point, before any amplitude.
+    xin_noise = core_noise.printed(["xin_noise_v2", "amplifier_ua"])
+    squarer = squarer_noise.printed(["first_gain", "first_output_v2"])
+    sigma_v2 = squarer["first_output_v2"] / squarer["first_gain"] ** 2
+    floor = (xin_noise["xin_noise_v2"] / steady ** 2
+             + sigma_v2 / (2 * steady ** 2 * FS_HZ))
+
+    figures = {
+        "time_to_clock_ms": time_to_clock_s * 1e3,
+        "amplitude_error_pct": error_pct,
+        "model_amplitude_mv": steady * 1e3,
+        "model_envelope_low_q_mv": solved[LOW_Q] * 1e3,
+        "model_envelope_full_q_mv": solved[FULL_Q] * 1e3,
+        "transistor_amplitude_mv": transistor["amplitude_v"] * 1e3,
+        "transistor_peak_mv": transistor["peak_v"] * 1e3,
+        "transistor_drift_pct": transistor["drift_pct"],
+        "transistor_mhz": transistor["frequency_hz"] / 1e6,
+        "transistor_supply_ua": transistor["supply_a"] * 1e6,
+        # amplifier, regulator and powerdown alone, as sampled
+        "model_blocks_ua": float(supply_fit.predict(nominal(steady))[0]) * 1e6,
+        "bias_settle_us": settle_s * 1e6,
+        "growth_ms": growth_s * 1e3,
+        "rneg_small_signal_ohm": rneg_of_amplitude(low),
+        "rneg_fit_rms_ohm": float(np.sqrt(np.mean((rneg_fit.predict(inputs) - rneg) ** 2))),
+        "sample_drift_ohm": float(np.max(np.abs(drift[amplitudes <= steady]))),
+        "unsettled_samples": int(np.sum(np.abs(drift) > UNSETTLED_OHM)),
+        "sample_amplitude_min_mv": low * 1e3,
+        "sample_amplitude_max_mv": high * 1e3,
+        "phase_noise_floor_dbc": 10 * math.log10(floor),
+        "xin_noise_nv": math.sqrt(xin_noise["xin_noise_v2"]) * 1e9,
+        "noise_bias_ua": xin_noise["amplifier_ua"],
+        "samples": len(records),
+        "ngspice_runs": len(sampler.records) + 4,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, samples.SampleFileError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

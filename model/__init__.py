@@ -1,0 +1,1 @@
+"""Amplifier model: FFX fit, active learning, crystal envelope and sample files."""

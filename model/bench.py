@@ -1,0 +1,586 @@
+"""Simulation side of the model: decks, ngspice runs and what is measured in them.
+
+The model's samples drive the amplifier, regulator and powerdown with a 16 MHz current between
+xout and xin in place of the crystal's motional arm, and read the negative resistance and the
+supply current at the fundamental. The same module writes the transistor run of the whole core,
+the bias-settling run and the noise runs, and parses what ngspice writes.
+"""
+
+import math
+import re
+import subprocess
+from time import sleep
+from pathlib import Path
+
+import numpy as np
+
+F_DRIVE_HZ = 16e6
+PERIOD_S = 1 / F_DRIVE_HZ
+
+# sample runs
+SAMPLE_STEP = "2n"
+SAMPLE_STOP_S = 10e-6
+SAMPLE_PERIODS = 16
+
+# The xout servo crosses near 40 kHz, so a driven sample would need 20 us or more to reach its
+# bias. A bench-only transconductor from the servo's own sense and reference nets into xin holds
+# the same xout mean and settles in about 8 us. It sees the servo's doubly filtered sense, so it
+# feeds almost nothing into xin at 16 MHz, and once vb has caught up with xin it carries next
+# to no current.
+ASSIST_S = 12e-6
+
+# transistor run of the core at Q = 1,000
+CORE_STEP = "0.5n"
+CORE_STOP_S = 20e-6
+CORE_WINDOW_S = 2e-6
+# The top bench's 30 V kick in series with the motional capacitor leaves about 200 mV on xin.
+KICK_V_PER_V = 30 / 0.2
+
+# bias-settling run, as the startup bench
+STARTUP_EN_S = 1e-6
+STARTUP_STOP_S = 20e-6
+SETTLE_FRACTION = 0.05
+
+# noise runs
+NOISE_OFFSET_HZ = 1e6
+
+SUSTAINING_MODEL = "sky130_fd_pr__nfet_01v8"
+SOURCE_MODEL = "sky130_fd_pr__pfet_01v8"
+NGSPICE_FAILURES = re.compile(
+    r"\berror\b|aborted|timestep too small|singular matrix|could not find|no such vector|"
+    r"unknown subckt|unknown model|cannot open|is not available", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# fundamental
+
+def fundamental(time, values, frequency, start, periods, points_per_period=256):
+    """Complex amplitude of the component at frequency over whole periods from start."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or values.shape != time.shape:
+        raise BenchError("waveform is empty or its time and values differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise BenchError("waveform holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise BenchError("time goes backwards")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise BenchError(f"frequency {frequency} is not positive")
+    if isinstance(periods, (bool, np.bool_)) or int(periods) != periods or periods < 1:
+        raise BenchError(f"{periods} is not a whole number of periods")
+    periods = int(periods)
+    stop = start + periods / frequency
+    tolerance = 1e-6 / frequency
+    if start < time[0] - tolerance or stop > time[-1] + tolerance:
+        raise BenchError(
+            f"{periods} periods from {start:.4g} s end at {stop:.4g} s, outside the record "
+            f"from {time[0]:.4g} to {time[-1]:.4g} s")
+
+    # ngspice repeats a time point at a breakpoint
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    grid = start + np.arange(periods * points_per_period) / (points_per_period * frequency)
+    samples = hermite(time[keep], values[keep], grid)
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+
+
+def hermite(time, values, points):
+    """Cubic Hermite interpolation with three-point slopes. Straight lines between 2 ns
+    steps read a 16 MHz sine 0.3% low, and this is a hundred times closer."""
+    if time.size < 3:
+        return np.interp(points, time, values)
+    steps = np.diff(time)
+    secants = np.diff(values) / steps
+    slopes = np.empty_like(values)
+    slopes[1:-1] = (secants[:-1] * steps[1:] + secants[1:] * steps[:-1]) / (steps[:-1] + steps[1:])
+    slopes[0], slopes[-1] = secants[0], secants[-1]
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    h = steps[index]
+    u = (points - time[index]) / h
+    return ((2 * u ** 3 - 3 * u ** 2 + 1) * values[index] + (u ** 3 - 2 * u ** 2 + u) * h * slopes[index]
+            + (-2 * u ** 3 + 3 * u ** 2) * values[index + 1] + (u ** 3 - u ** 2) * h * slopes[index + 1])
+
+
+def negative_resistance(time, voltage, current, frequency, start, periods):
+    """-Re(V/I) at the fundamental, V across a source whose current I flows into its + node."""
+    v = fundamental(time, voltage, frequency, start, periods)
+    i = fundamental(time, current, frequency, start, periods)
+    if abs(i) == 0 or abs(i) < 1e-9 * max(abs(v), 1e-30):
+        raise BenchError("no current at the fundamental")
+    return -(v / i).real
+
+
+def crossing_frequency(time, values, start):
+    """Frequency from rising crossings of the mean after start."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = time >= start
+    t = time[inside]
+    x = values[inside] - values[inside].mean()
+    rising = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
+    if rising.size < 3:
+        raise BenchError("fewer than three rising crossings")
+    crossings = t[rising] - x[rising] * (t[rising + 1] - t[rising]) / (x[rising + 1] - x[rising])
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+# ngspice output
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].split():
+        raise BenchError(f"{path}: empty file")
+    header = lines[0].split()
+    for name in names:
+        if header.count(name) != 1:
+            raise BenchError(f"{path}: column {name} appears {header.count(name)} times")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, the header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: garbled row") from None
+    if not rows:
+        raise BenchError(f"{path}: no data rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: non-finite value")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def read_printed(text, names):
+    """Values that ngspice printed as 'name = value', the last of each."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{match.group(1)} = {match.group(2)} is not a number") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{match.group(1)} = {match.group(2)} is not finite")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("ngspice printed no " + ", ".join(missing))
+    return found
+
+
+def check_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no log")
+    for line in path.read_text(errors="replace").replace("\r", "\n").splitlines():
+        if line.startswith("Reference value"):
+            continue
+        if NGSPICE_FAILURES.search(line):
+            raise BenchError(f"{path}: {line.strip()}")
+
+
+# runs
+
+class Run:
+    """One ngspice run in a folder of its own."""
+
+    def __init__(self, folder, deck):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "deck.sp").write_text(deck)
+        self.process = None
+
+    def start(self):
+        log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=self.folder,
+                                        stdout=log, stderr=subprocess.STDOUT,
+                                        stdin=subprocess.DEVNULL)
+        log.close()
+
+    def finish(self):
+        code = self.process.wait()
+        if code != 0:
+            raise BenchError(f"{self.folder}: ngspice exited with {code}")
+        check_log(self.folder / "run.log")
+        return self
+
+    def table(self, names):
+        return read_table(self.folder / "waves.txt", ["time"] + list(names))
+
+    def printed(self, names):
+        return read_printed((self.folder / "run.log").read_text(errors="replace"), names)
+
+
+def run_all(runs, slots=2):
+    """Runs at most slots at once, starting each as soon as a slot is free. Every run is waited
+    for before the first error is raised."""
+    pending = list(runs)
+    active = []
+    errors = []
+    while pending or active:
+        while pending and len(active) < slots:
+            pending[0].start()
+            active.append(pending.pop(0))
+        done = [run for run in active if run.process.poll() is not None]
+        if not done:
+            sleep(0.1)
+            continue
+        for run in done:
+            active.remove(run)
+            try:
+                run.finish()
+            except BenchError as error:
+                errors.append(error)
+    if errors:
+        raise errors[0]
+    return runs
+
+
+# amplifier copy with threshold shifts
+
+def subcircuit(netlist, name):
+    """Lines of one subcircuit, continuations joined."""
+    joined = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    inside = None
+    for line in joined:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = [line]
+        elif inside is not None:
+            inside.append(line)
+            if keyword == ".ends":
+                return inside
+    raise BenchError(f"no subcircuit {name} in the netlist")
+
+
+def shifted_amplifier(netlist):
+    """A copy of the amplifier named amplifier_model, with a DC source in series with the gates
+    of the sustaining nfet (nshift, + raises its threshold) and of the pfet source (pshift, +
+    raises its threshold magnitude), and the settling assist (assist, in siemens)."""
+    lines = subcircuit(netlist, "amplifier")
+    header = lines[0].split()
+    body = lines[1:-1]
+    nets = set(header[2:])
+    sustaining = source = 0
+    copied = []
+    for line in body:
+        words = line.split()
+        if len(words) >= 6 and words[0][0] in "xX":
+            drain, gate, source_net = words[1], words[2], words[3]
+            model = words[5]
+            nets.update(words[1:5])
+            on_xout = "xout" in (drain, source_net)
+            if model == SUSTAINING_MODEL and gate == "xin" and on_xout:
+                words[2] = "nfet_gate"
+                sustaining += 1
+            elif model == SOURCE_MODEL and gate == "vbp" and on_xout:
+                words[2] = "pfet_gate"
+                source += 1
+            line = " ".join(words)
+        elif words and words[0][0] in "cCrR" and len(words) >= 3:
+            nets.update(words[1:3])
+        copied.append(line)
+    if not sustaining:
+        raise BenchError("no nfet with its gate on xin and its drain on xout in the amplifier")
+    if not source:
+        raise BenchError("no pfet with its gate on vbp and its drain on xout in the amplifier")
+    for net in ("sense2", "ref"):
+        if net not in nets:
+            raise BenchError(f"the amplifier has no net {net} for the settling assist")
+
+    return "\n".join(
+        ["* bench copy of the amplifier: threshold shifts and settling assist, never a cell",
+         f".subckt amplifier_model {' '.join(header[2:])} nshift=0 pshift=0 assist=0"]
+        + copied
+        + ["vnshift xin nfet_gate {nshift}",
+           "vpshift pfet_gate vbp {pshift}",
+           "bassist 0 xin i=assist*(v(sense2)-v(ref))",
+           ".ends amplifier_model", ""])
+
+
+# decks
+
+def sample_deck(title, header, netlist, amplifier, point):
+    """point: drive_a, vdd, temp, nshift, pshift."""
+    return f"""* lemxtalclock model sample {title}: amplifier, regulator and powerdown driven at 16 MHz
+.include {header}
+.include {netlist}
+.include {amplifier}
+.temp {point['temp']:.6g}
+
+* supply, enable and reference
+vsupply vdd 0 {point['vdd']:.6g}
+ven en_source 0 {point['vdd']:.6g}
+ren en_source en 1k
+vref_source vref_source 0 0.2
+rref vref_source vref 10k
+* the ready comparator's 1 pF and its threshold tap, its only DC load on vref
+cref vref 0 1p
+xtap vref 0 0 sky130_fd_pr__res_high_po w=0.35 l=2000
+
+* blocks wired as in the core, amplifier with an ammeter in its ground
+xamplifier xin xout vb vbp vdd vdd_sw amplifier_vss amplifier_model nshift={point['nshift']:.6g} pshift={point['pshift']:.6g} assist={ASSIST_S:.6g}
+vamplifier amplifier_vss 0 0
+xregulator xin vref vbp vdd vdd_sw 0 regulator
+xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
+* The squarer and comparator are left out: they moved Rneg by 0.3 ohm at ff_hot and took six
+* times as long. Their supply current is left out with them.
+cclk clk_raw 0 6f
+rclk clk_raw 0 1meg
+cready ready 0 2f
+rready ready 0 1meg
+
+* core wire estimates, loads and pins
+cw_xin xin 0 50f
+cw_xout xout 0 50f
+cw_vdd_sw vdd_sw 0 50f
+c0 xin xout 7p
+cload_in xin 0 20p
+cpin_in xin 0 2p
+cload_out xout 0 20p
+cpin_out xout 0 2p
+
+* motional-arm current from xout into xin
+* It starts at a cosine peak after the operating point, so it leaves no DC charge on the pins.
+vsense xout drive 0
+bdrive drive xin i={point['drive_a']:.6g}*cos({2 * math.pi * F_DRIVE_HZ:.10g}*time)*u(time-1p)
+
+.control
+set num_threads=1
+save v(xin) v(xout) i(vsense) i(vsupply)
+tran {SAMPLE_STEP} {SAMPLE_STOP_S:.6g}
+let xin = v(xin)
+let pins = v(xin) - v(xout)
+let drive = i(vsense)
+let isupply = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt xin pins drive isupply
+.endc
+.end
+"""
+
+
+def measure_sample(table):
+    time = table["time"]
+    start = SAMPLE_STOP_S - SAMPLE_PERIODS * PERIOD_S
+    earlier = start - SAMPLE_PERIODS * PERIOD_S
+    rneg = negative_resistance(time, table["pins"], table["drive"], F_DRIVE_HZ, start,
+                               SAMPLE_PERIODS)
+    before = negative_resistance(time, table["pins"], table["drive"], F_DRIVE_HZ, earlier,
+                                 SAMPLE_PERIODS)
+    amplitude = abs(fundamental(time, table["xin"], F_DRIVE_HZ, start, SAMPLE_PERIODS))
+    inside = (time >= start) & (time <= SAMPLE_STOP_S)
+    supply = np.trapezoid(table["isupply"][inside], time[inside]) / np.ptp(time[inside])
+    return {"rneg_ohm": rneg, "xin_amplitude_v": amplitude, "supply_a": supply,
+            "drift_ohm": rneg - before}
+
+
+def core_deck(root, header, netlist, vdd, temp, kick_v):
+    return f"""* lemxtalclock model transistor run: whole core, Q = 1,000 crystal kicked near the model's amplitude
+.include {header}
+.include {netlist}
+.include {root}/cells/xtal_core.spice
+.include {root}/benches/crystal.spice
+.temp {temp:.6g}
+
+* supply, enable and reference, as the top bench
+vsupply vdd 0 {vdd:.6g}
+ven en_source 0 pwl(0 0 100n 0 101n {vdd:.6g})
+ren en_source en 1k
+vref_source vref_source 0 0.2
+rref vref_source vref 10k
+
+* core, loads and pins, qualifier inputs
+xcore xin xout en vref clk_raw ready vdd 0 amplifier_ground xtal_core
+vamplifier amplifier_ground 0 0
+cload_in xin 0 20p
+cpin_in xin 0 2p
+cload_out xout 0 20p
+cpin_out xout 0 2p
+cclk clk_raw 0 6f
+cready ready 0 2f
+
+xcrystal xin xout crystal q=1000 kick_v={kick_v:.6g} kick_t=10n
+
+.control
+set num_threads=1
+save v(xin) i(vsupply)
+tran {CORE_STEP} {CORE_STOP_S:.6g}
+let xin = v(xin)
+let isupply = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt xin isupply
+.endc
+.end
+"""
+
+
+def measure_core(table):
+    """Steady XIN amplitude at the fundamental over the last whole periods of the run."""
+    time = table["time"]
+    xin = table["xin"]
+    frequency = crossing_frequency(time, xin, CORE_STOP_S - CORE_WINDOW_S)
+    periods = int(CORE_WINDOW_S * frequency / 2)
+    start = CORE_STOP_S - 2 * periods / frequency
+    middle = CORE_STOP_S - periods / frequency
+    earlier = abs(fundamental(time, xin, frequency, start, periods))
+    later = abs(fundamental(time, xin, frequency, middle, periods))
+    inside = time >= start
+    peak = (xin[inside].max() - xin[inside].min()) / 2
+    supply = np.trapezoid(table["isupply"][inside], time[inside]) / np.ptp(time[inside])
+    return {"amplitude_v": later, "drift_pct": (later / earlier - 1) * 100, "frequency_hz": frequency,
+            "peak_v": peak, "supply_a": supply}
+
+
+def startup_deck(root, header, netlist, vdd, temp):
+    return f"""* lemxtalclock model bias settling: regulator, amplifier and powerdown after en, full-Q crystal at rest
+.include {header}
+.include {netlist}
+.include {root}/benches/crystal.spice
+.temp {temp:.6g}
+
+vsupply vdd 0 {vdd:.6g}
+ven en_source 0 pwl(0 0 {STARTUP_EN_S:.6g} 0 {STARTUP_EN_S + 1e-9:.6g} {vdd:.6g})
+ren en_source en 1k
+vref_source vref_source 0 0.2
+rref vref_source vref 10k
+cref vref 0 1p
+
+xamplifier xin xout vb vbp vdd vdd_sw amplifier_vss amplifier
+vamplifier amplifier_vss 0 0
+xregulator xin vref vbp vdd vdd_sw 0 regulator
+xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
+cclk clk_raw 0 5f
+cready ready 0 5f
+
+xcrystal xin xout crystal q=50000
+cload_in xin 0 20p
+cpin_in xin 0 2p
+cload_out xout 0 20p
+cpin_out xout 0 2p
+
+.control
+set num_threads=1
+save i(vamplifier)
+tran 2n {STARTUP_STOP_S:.6g}
+let iamp = i(vamplifier)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt iamp
+.endc
+.end
+"""
+
+
+def measure_startup(table):
+    """Time from en until the amplifier current stays within 5% of its final value."""
+    time = table["time"]
+    current = table["iamp"]
+    tail = time >= STARTUP_STOP_S - 2e-6
+    final = np.trapezoid(current[tail], time[tail]) / np.ptp(time[tail])
+    if final <= 0:
+        raise BenchError("the amplifier current is not positive after en")
+    outside = np.flatnonzero(np.abs(current / final - 1) > SETTLE_FRACTION)
+    if outside.size == 0 or time[outside[-1]] < STARTUP_EN_S:
+        raise BenchError("the amplifier current never left its final value, so en did nothing")
+    last = outside[-1]
+    if time[last] > STARTUP_STOP_S - 2e-6:
+        raise BenchError("the amplifier current has not settled by the end of the run")
+
+    # where the error falls through 5%, between the last sample outside and the next
+    error = np.abs(current / final - 1)
+    fraction = (error[last] - SETTLE_FRACTION) / (error[last] - error[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last]) - STARTUP_EN_S
+
+
+def core_noise_deck(root, header, netlist, vdd, temp):
+    """Noise at xin at 1 MHz from the carrier, core enabled, full-Q crystal on the pins."""
+    frequency = F_DRIVE_HZ + NOISE_OFFSET_HZ
+    return f"""* lemxtalclock model noise at xin: core at en = 1, full-Q crystal, {frequency / 1e6:g} MHz
+.include {header}
+.include {netlist}
+.include {root}/cells/xtal_core.spice
+.include {root}/benches/crystal.spice
+.temp {temp:.6g}
+* KLU breaks .noise
+.option sparse
+
+vsupply vdd 0 {vdd:.6g}
+ven en_source 0 {vdd:.6g}
+ren en_source en 1k
+* .noise needs an AC value on its input source
+vref_source vref_source 0 dc 0.2 ac 1
+rref vref_source vref 10k
+xcore xin xout en vref clk_raw ready vdd 0 amplifier_ground xtal_core
+vamplifier amplifier_ground 0 0
+cload_in xin 0 20p
+cpin_in xin 0 2p
+cload_out xout 0 20p
+cpin_out xout 0 2p
+cclk clk_raw 0 6f
+cready ready 0 2f
+xcrystal xin xout crystal q=50000
+
+.control
+set num_threads=1
+* An op ahead of the noise analysis left its own operating point without convergence.
+noise v(xin) vref_source lin 1 {frequency:.8g} {frequency:.8g}
+setplot noise1
+let xin_noise_v2 = onoise_spectrum^2
+print xin_noise_v2
+op
+let amplifier_ua = i(vamplifier)*1e6
+print amplifier_ua
+.endc
+.end
+"""
+
+
+def squarer_noise_deck(header, netlist, vdd, temp):
+    """The squarer's first stage: gain at 16 MHz and output noise over its bandwidth."""
+    return f"""* lemxtalclock model squarer noise: first stage driven from a 50 ohm source
+.include {header}
+.include {netlist}
+.temp {temp:.6g}
+* KLU breaks .noise
+.option sparse
+
+vsupply vdd 0 {vdd:.6g}
+vdrive drive 0 dc 0 ac 1
+rdrive drive xin 50
+cxin xin 0 23p
+xsquarer xin clk_raw vdd 0 squarer
+cclk clk_raw 0 6f
+
+.control
+set num_threads=1
+ac lin 1 {F_DRIVE_HZ:.8g} {F_DRIVE_HZ:.8g}
+let first_gain = abs(v(xsquarer.out1)/v(xin))
+print first_gain
+noise v(xsquarer.out1) vdrive dec 20 1e5 1e11
+setplot noise2
+let first_output_v2 = onoise_total^2
+print first_output_v2
+.endc
+.end
+"""

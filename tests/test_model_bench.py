@@ -1,0 +1,213 @@
+"""Tests of the model bench's measurements and of its reading of ngspice output."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import bench
+from model.bench import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+FREQUENCY = 16e6
+PERIOD = 1 / FREQUENCY
+CURRENT_A = 1e-3
+
+
+def ngspice_grid(stop=2e-6, seed=5):
+    """Uneven steps near 0.5 ns, with a repeated point as ngspice writes at a breakpoint."""
+    steps = np.random.default_rng(seed).uniform(0.2e-9, 0.8e-9, int(stop / 0.2e-9))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.concatenate((time[time < stop], [stop]))
+    return np.insert(time, 100, time[100])
+
+
+def drive(time, phase=0.0):
+    return CURRENT_A * np.cos(2 * np.pi * FREQUENCY * time + phase)
+
+
+def pins(time, resistance, reactance=0.0):
+    """Voltage across an impedance R + jX carrying the drive current."""
+    magnitude = math.hypot(resistance, reactance)
+    angle = math.atan2(reactance, resistance)
+    return magnitude * CURRENT_A * np.cos(2 * np.pi * FREQUENCY * time + angle)
+
+
+# negative resistance at the fundamental
+
+@pytest.mark.parametrize("resistance", [150.0, -300.0, 40.0, -0.5])
+def test_resistor_gives_its_value_with_the_sign_turned(resistance):
+    time = ngspice_grid()
+    value = bench.negative_resistance(time, pins(time, resistance), drive(time), FREQUENCY,
+                                      0.5e-6, 16)
+    assert value == pytest.approx(-resistance, rel=1e-3, abs=1e-3)
+
+
+def test_reactance_and_harmonics_leave_the_real_part():
+    time = ngspice_grid()
+    voltage = pins(time, -250.0, -420.0) + 0.05 * np.cos(3 * 2 * np.pi * FREQUENCY * time) + 0.3
+    value = bench.negative_resistance(time, voltage, drive(time), FREQUENCY, 0.5e-6, 16)
+    assert value == pytest.approx(250.0, rel=1e-3)
+
+
+def test_quarter_period_phase_reads_about_zero():
+    time = ngspice_grid()
+    voltage = 400.0 * CURRENT_A * np.cos(2 * np.pi * FREQUENCY * time + math.pi / 2)
+    value = bench.negative_resistance(time, voltage, drive(time), FREQUENCY, 0.5e-6, 16)
+    assert abs(value) < 0.05
+
+
+def test_fundamental_amplitude_and_phase():
+    time = ngspice_grid()
+    phasor = bench.fundamental(time, 0.6 + 0.37 * np.sin(2 * np.pi * FREQUENCY * time),
+                               FREQUENCY, 0.25e-6, 20)
+    assert abs(phasor) == pytest.approx(0.37, rel=1e-4)
+    assert np.angle(phasor) == pytest.approx(-math.pi / 2, abs=1e-3)
+
+
+@pytest.mark.parametrize("periods", [2.5, 0, -4, True, 40])
+def test_wrong_number_of_periods_fails(periods):
+    time = ngspice_grid()
+    with pytest.raises(BenchError):
+        bench.negative_resistance(time, pins(time, 100.0), drive(time), FREQUENCY, 0.5e-6,
+                                  periods)
+
+
+def test_window_before_the_record_fails():
+    time = ngspice_grid() + 1e-6
+    with pytest.raises(BenchError):
+        bench.fundamental(time, drive(time), FREQUENCY, 0.5e-6, 4)
+
+
+@pytest.mark.parametrize("time, values", [
+    ([], []),
+    ([0.0], [1.0]),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0]),
+])
+def test_empty_or_short_waveform_fails(time, values):
+    with pytest.raises(BenchError):
+        bench.fundamental(np.array(time), np.array(values), FREQUENCY, 0.0, 1)
+
+
+def test_non_finite_waveform_fails():
+    time = ngspice_grid()
+    voltage = pins(time, 100.0)
+    voltage[500] = np.nan
+    with pytest.raises(BenchError):
+        bench.negative_resistance(time, voltage, drive(time), FREQUENCY, 0.5e-6, 16)
+
+
+def test_no_current_fails():
+    time = ngspice_grid()
+    with pytest.raises(BenchError):
+        bench.negative_resistance(time, pins(time, 100.0), np.zeros_like(time), FREQUENCY,
+                                  0.5e-6, 16)
+
+
+def test_crossing_frequency():
+    time = ngspice_grid(stop=4e-6)
+    values = 0.4 * np.sin(2 * np.pi * 16.1e6 * time) + 0.3
+    assert bench.crossing_frequency(time, values, 1e-6) == pytest.approx(16.1e6, rel=1e-4)
+
+
+# wrdata tables
+
+def write_table(path, text):
+    path.write_text(text)
+    return path
+
+
+VALID = "time xin pins\n 0.0 0.1 0.2\n 1e-9 0.2 0.3\n 2e-9 0.3 0.4\n"
+
+
+def test_table_reads_its_columns(tmp_path):
+    table = bench.read_table(write_table(tmp_path / "waves.txt", VALID), ["time", "pins"])
+    assert list(table) == ["time", "pins"]
+    assert table["pins"] == pytest.approx([0.2, 0.3, 0.4])
+
+
+def test_table_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        bench.read_table(tmp_path / "waves.txt", ["time"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("time xin pins\n", "no data rows"),
+    ("time xin\n 0.0 0.1\n", "column pins"),
+    ("time xin pins\n 0.0 0.1 0.2\n 1e-9 0.2\n", "fields"),
+    ("time xin pins\n 0.0 0.1 0.2\n 1e-9 0.2 ovf\n", "garbled"),
+    ("time xin pins\n 0.0 0.1 nan\n", "non-finite"),
+    ("time xin pins pins\n 0.0 0.1 0.2 0.3\n", "2 times"),
+])
+def test_table_garbled_fails(tmp_path, text, message):
+    with pytest.raises(BenchError, match=message):
+        bench.read_table(write_table(tmp_path / "waves.txt", text), ["time", "xin", "pins"])
+
+
+# printed figures and logs
+
+def test_printed_reads_the_last_value():
+    text = "Doing analysis at TEMP = 27.000000\nfirst_gain = 2.0e+01\nfirst_gain = 2.387314e+01\n"
+    assert bench.read_printed(text, ["first_gain"]) == {"first_gain": pytest.approx(23.87314)}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "xin_noise_v2 is not available\n",
+    "xin_noise_v2 = 1.2.3\n",
+    "xin_noise_v2 = nan\n",
+])
+def test_printed_missing_or_garbled_fails(text):
+    with pytest.raises(BenchError):
+        bench.read_printed(text, ["xin_noise_v2"])
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06",
+    "Error: no such plot named noise1",
+    "noise simulation(s) aborted",
+    "Warning from checkvalid: vector onoise_spectrum is not available or has zero length.",
+])
+def test_log_with_a_failure_fails(tmp_path, line):
+    log = write_table(tmp_path / "run.log", f"Circuit: * deck\n{line}\nNote: done\n")
+    with pytest.raises(BenchError):
+        bench.check_log(log)
+
+
+def test_clean_log_passes(tmp_path):
+    log = write_table(tmp_path / "run.log",
+                      "Warning: Pdibl2 = -0.0394521 is negative.\nNote: Starting dynamic gmin "
+                      "stepping\nNo. of Data Rows : 20001\n")
+    bench.check_log(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench.check_log(tmp_path / "run.log")
+
+
+# bench copy of the amplifier
+
+def test_amplifier_copy_shifts_both_gates():
+    copy = bench.shifted_amplifier((ROOT / "cells" / "amplifier.spice").read_text())
+    lines = copy.splitlines()
+    assert any(line.startswith("xm1 xout nfet_gate vss vss sky130_fd_pr__nfet_01v8") for line in lines)
+    assert any(line.startswith("xm2 xout pfet_gate vdd vdd sky130_fd_pr__pfet_01v8") for line in lines)
+    # the servo's tail shares vbp and keeps it
+    assert any(line.startswith("xp3 tail vbp vdd vdd") for line in lines)
+    assert "vnshift xin nfet_gate {nshift}" in lines
+    assert "vpshift pfet_gate vbp {pshift}" in lines
+    assert lines[-1] == ".ends amplifier_model"
+
+
+def test_amplifier_copy_without_the_sustaining_nfet_fails():
+    netlist = (ROOT / "cells" / "amplifier.spice").read_text().replace("xm1 xout xin", "xm1 xout vb")
+    with pytest.raises(BenchError, match="nfet"):
+        bench.shifted_amplifier(netlist)
+
+
+def test_amplifier_copy_without_the_subcircuit_fails():
+    with pytest.raises(BenchError, match="no subcircuit"):
+        bench.shifted_amplifier((ROOT / "cells" / "squarer.spice").read_text())
