@@ -26,12 +26,12 @@ runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA
 
 The amplitude is set by a peak detector on a divider of xin weighed against a vref replica,
 with a gain stage ahead of a weak-inversion law, so it is flat over temperature. The figures
-below come from the clean-clone CI run of 2026-12-24 (`.ci/run`, 18:00 to 18:47 UTC, exit 0,
-SIGNOFF PASS for the amplifier, regulator, squarer and powerdown configurations and SIGNOFF OPEN
-for `lemxtalclock` on the two model rows only), read from its `spec/values.csv`. In that run the
-amplifier, regulator, squarer and powerdown are simulated from their extracted layouts
-(capacitance only). The ready comparator and the qualifier's standard cells have no layout, so
-signoff labels most of these runs "schematic". Lines marked otherwise name their own run. The
+below come from the clean-clone CI run of 2026-12-24 on the final commit (`.ci/run`, 19:03 to
+19:54 UTC, exit 0, SIGNOFF PASS for `lemxtalclock` and for the amplifier, regulator, squarer and
+powerdown configurations), read from its `spec/values.csv`. In that run the amplifier,
+regulator, squarer and powerdown are simulated from their extracted layouts (capacitance
+only). The ready comparator and the qualifier's standard cells have no layout, so signoff
+labels most of these runs "schematic". Lines marked otherwise name their own run. The
 crossings are in `doc/crossings.rst`.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
@@ -52,11 +52,11 @@ crossings are in `doc/crossings.rst`.
 | duty cycle over 30 mismatch samples | 45 to 55% | 49.18 to 51.30 | 47.29 to 50.31 | 49.48 to 51.45 | squarer |
 | squarer current (project) | at most 45 uA | 5.35 | 1.88 | 29.11 | squarer |
 | regulator law set point (project) | 360 to 440 mV | 404.7 | 406.3 | 410.6 | regulator_law |
-| law set point over 20 mismatch samples (project) | 360 to 440 mV | 390.5 to 416.1 | | | regulator_law |
+| law set point over 20 mismatch samples (project) | 360 to 440 mV | 390.5 to 416.1 | 392.5 to 417.9 | 395.9 to 422.0 | regulator_law |
 | xout mean at start-up bias (project) | 700 to 900 mV | 800.3 | 720.4 | 880.3 | servo |
-| xout mean over 20 mismatch samples (project) | 700 to 900 mV | 792.2 to 810.7 | 712.5 to 730.3 (a) | 872.1 to 891.1 (a) | servo |
+| xout mean over 20 mismatch samples (project) | 700 to 900 mV | 792.2 to 810.7 | 712.5 to 730.2 | 872.1 to 891.1 | servo |
 | ready trip on a slow ramp (project) | 180 to 220 mV | 199.4 | 194.4 | 202.1 | ready_trip |
-| ready trip over 10 mismatch samples (project) | 180 to 220 mV | 190.3 to 203.1 | | | ready_trip |
+| ready trip over 10 mismatch samples (project) | 180 to 220 mV | 190.3 to 203.1 | 186.1 to 197.6 | 192.7 to 206.5 | ready_trip |
 | ready hysteresis (project) | 10 to 60 mV | 35.7 | 27.7 | 38.7 | ready_trip |
 | ready and clk_ok high with vref at 0 V (project) | never | 0 / 0 | 0 / 0 | 0 / 0 | vref_late |
 | ready rises once vref arrives (project) | at least once | 1 | 1 | 1 | vref_late |
@@ -64,11 +64,15 @@ crossings are in `doc/crossings.rst`.
 | power-down supply current | at most 0.5 uA at ff_hot | | | 0.00036 | powerdown |
 | qualifier bench errors, Icarus and Verilator / unknowns after reset | 0 / 0 | 0 / 0 | | | logic |
 | qualifier worst slack (slow and fast, 5% derate) / route violations | at least 0 ns / 0 | 0.187 ns / 0 | | | flow |
+| enable to qualified clock from 1 mV, full Q, count 2048 (model) | at most 3 ms | 1.124 | 1.408 | 0.987 | model |
+| model against transistor XIN amplitude at Q = 1,000 (model) | at most 10% | 0.30 | 0.40 | 2.50 | model |
+| phase-noise floor at 1 MHz, a .noise estimate (model, stretch) | at most -145 dBc/Hz | -133.8 | | | model |
 
-(a) The CI run holds the mismatch rows of the project at tt only. These two come from
-`signoff sim signoff/lemxtalclock.toml servo --corner C` runs of 16:25 UTC on the same circuit.
-Blank cells were not run. The model's rows (time to clock, model agreement and the phase-noise
-estimate) are not built yet and stand in `signoff/pending`.
+Blank cells were not run. The phase-noise row is a stretch row, printed and gating nothing, and
+it misses by about 11 dB, mostly from the squarer's sampled wideband noise. The model samples
+the extracted amplifier and regulator, fits its negative resistance and current with ffx, and
+solves the crystal's envelope (`model/`, `benches/model.py`). The second circuit fault and the
+datasheet are not built yet and stand in `signoff/pending`.
 
 Each drawn block has its own configuration in `signoff/` (SIGNOFF PASS in the same CI run,
 zero DRC errors in KLayout and Magic and an LVS match in netgen), and its layout is drawn by
@@ -134,8 +138,7 @@ crossings of `doc/crossings.rst` (about 12 minutes on eight cores). CI runs the 
 `signoff run`.
 
 CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and the Debian
-packages it needs, then runs `make test`. The last CI run took 47 minutes on a machine shared
-with other work, against the specification's aim of 30 minutes.
+packages it needs, then runs `make test`. The last CI run took 51 minutes, against the specification's aim of 30 minutes.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation
 libraries, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in
@@ -154,5 +157,6 @@ against the specification's limits.
 | flow | the ORFS configuration and script for the qualifier |
 | signoff | `lemxtalclock.toml`, one configuration a drawn block, the specification's limits, and `pending` |
 | sweeps | the crossings configuration, run outside CI |
+| model | the model: sample files, ffx fit, active learning, envelope, and the bench's simulation side |
 | doc | design review, design failures, crossings and layout plots |
 | tests | pytest tests, test inputs in `cases/`, planted faults in `faults/` |
