@@ -394,6 +394,18 @@ def measure_sample(table):
             "drift_ohm": rneg - before}
 
 
+# the core as the top bench wires it, with its load capacitors, pins and qualifier inputs
+CORE_ON_PINS = """xcore xin xout en vref clk_raw ready vdd 0 amplifier_ground xtal_core
+vamplifier amplifier_ground 0 0
+cload_in xin 0 20p
+cpin_in xin 0 2p
+cload_out xout 0 20p
+cpin_out xout 0 2p
+cclk clk_raw 0 6f
+cready ready 0 2f
+"""
+
+
 def core_deck(root, header, netlist, vdd, temp, kick_v):
     return f"""* lemxtalclock model transistor run: whole core, Q = 1,000 crystal kicked near the model's amplitude
 .include {header}
@@ -410,15 +422,7 @@ vref_source vref_source 0 0.2
 rref vref_source vref 10k
 
 * core, loads and pins, qualifier inputs
-xcore xin xout en vref clk_raw ready vdd 0 amplifier_ground xtal_core
-vamplifier amplifier_ground 0 0
-cload_in xin 0 20p
-cpin_in xin 0 2p
-cload_out xout 0 20p
-cpin_out xout 0 2p
-cclk clk_raw 0 6f
-cready ready 0 2f
-
+{CORE_ON_PINS}
 xcrystal xin xout crystal q=1000 kick_v={kick_v:.6g} kick_t=10n
 
 .control
@@ -531,15 +535,7 @@ ren en_source en 1k
 * .noise needs an AC value on its input source
 vref_source vref_source 0 dc 0.2 ac 1
 rref vref_source vref 10k
-xcore xin xout en vref clk_raw ready vdd 0 amplifier_ground xtal_core
-vamplifier amplifier_ground 0 0
-cload_in xin 0 20p
-cpin_in xin 0 2p
-cload_out xout 0 20p
-cpin_out xout 0 2p
-cclk clk_raw 0 6f
-cready ready 0 2f
-xcrystal xin xout crystal q=50000
+{CORE_ON_PINS}xcrystal xin xout crystal q=50000
 
 .control
 set num_threads=1
