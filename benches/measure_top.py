@@ -10,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ("time", "xin", "xout", "clk_raw", "clk_out", "ready", "isupply", "iamp")
+COLUMNS = ("time", "en", "xin", "xout", "clk_raw", "clk_out", "ready", "isupply", "iamp")
+# the restart bench's wall clock, one number of seconds a file, beside the waves
+CLOCK_FILES = ("clock_start.txt", "clock_stop.txt")
 WINDOW_S = 20e-6
 MIN_RUN_S = 25e-6
 MIN_CLOCK_EDGES = 10
@@ -220,12 +222,16 @@ def measure(waves, vdd):
     figures["run_ua"] = supply * 1e6
 
     # ready trip, information only
+    enables = rising_crossings(time, waves["en"], vdd / 2, LOGIC_BAND * vdd)
+    if enables.size == 0:
+        raise WaveError("en never rises")
     rises = rising_crossings(time, waves["ready"], vdd / 2, LOGIC_BAND * vdd)
     trip = 0.0
     if rises.size:
         index = np.searchsorted(cycle_starts, rises[0], side="right") - 1
         if 0 <= index < amplitudes.size:
             trip = amplitudes[index] * 1e3
+        figures["ready_after_en_us"] = (rises[0] - enables[0]) * 1e6
     figures["ready_trip_mv"] = trip
     figures["ready_rises"] = rises.size
 
@@ -249,6 +255,29 @@ def window_extreme(time, values, start, stop, pick):
     return pick(np.concatenate((values[inside], [np.interp(start, time, values)])))
 
 
+def read_clock(folder):
+    """Seconds between the two wall-clock stamps that the deck wrote around its run."""
+    stamps = []
+    for name in CLOCK_FILES:
+        path = Path(folder) / name
+        if not path.is_file():
+            raise WaveError(f"{path}: no such file")
+        fields = path.read_text().split()
+        if len(fields) != 1:
+            raise WaveError(f"{path}: {len(fields)} fields, one time stamp wanted")
+        try:
+            stamp = float(fields[0])
+        except ValueError:
+            raise WaveError(f"{path}: {fields[0]!r} is not a time stamp") from None
+        if not math.isfinite(stamp):
+            raise WaveError(f"{path}: {fields[0]!r} is not a time stamp")
+        stamps.append(stamp)
+    seconds = stamps[1] - stamps[0]
+    if seconds <= 0:
+        raise WaveError(f"the run ends {-seconds:.3g} s before it starts")
+    return seconds
+
+
 def format_figure(value):
     if isinstance(value, (int, np.integer)):
         return str(int(value))
@@ -259,6 +288,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", help="waves file, $SIGNOFF_DIR/top_waves.txt by default")
     parser.add_argument("--vdd", type=float, help="supply in volts, $SIGNOFF_VDD by default")
+    parser.add_argument("--clock", action="store_true",
+                        help="also print the run's wall time from the deck's clock stamps")
     options = parser.parse_args(argv)
 
     try:
@@ -282,6 +313,8 @@ def main(argv=None):
             raise WaveError(f"vdd of {vdd} V is not a positive number")
 
         figures = measure(read_waves(path), vdd)
+        if options.clock:
+            figures["transistor_run_s"] = read_clock(path.parent)
     except WaveError as error:
         print(f"measure_top: {error}", file=sys.stderr)
         return 1

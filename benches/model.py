@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -23,8 +24,9 @@ FULL_Q = 50000
 LOW_Q = 1000
 FS_HZ = 16e6
 
-# time to clock
+# time to clock, and the restart bench's crystal, still ringing when en rises
 START_AMPLITUDE_V = 1e-3
+RESTART_AMPLITUDE_V = 0.1
 READY_AMPLITUDE_V = 0.2
 SYNC_CYCLES = 2
 COUNT_CYCLES = 2048
@@ -109,6 +111,7 @@ class Sampler:
 
 
 def main():
+    started = time.perf_counter()
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist_path = environment("SIGNOFF_NETLIST")
@@ -141,6 +144,7 @@ def main():
     inputs[:, 0] = amplitudes / AMPLITUDE_SCALE_V
     rneg_fit = fitting.fit(inputs, rneg, seed=seed)
     supply_fit = fitting.fit(inputs, supply, seed=seed)
+    fitted_s = time.perf_counter() - started
 
     # Below the smallest sample the amplifier is linear, so Rneg is held at its value there
     # rather than extrapolated.
@@ -165,9 +169,8 @@ def main():
         lm = motional_inductance(q)
         growth = envelope.time_to_amplitude(rneg_of_amplitude, RM_OHM, lm, START_AMPLITUDE_V,
                                             READY_AMPLITUDE_V)
-        _, amplitude = envelope.solve(rneg_of_amplitude, RM_OHM, lm, START_AMPLITUDE_V,
-                                      6 * growth, ENVELOPE_STEPS)
-        solved[q] = amplitude[-1]
+        solved[q] = envelope.solve(rneg_of_amplitude, RM_OHM, lm, START_AMPLITUDE_V,
+                                   6 * growth, ENVELOPE_STEPS)
 
     # transistor run beside the bias settling and the noise runs
     kick_v = bench.KICK_V_PER_V * steady
@@ -189,6 +192,20 @@ def main():
         bias_settle_s=settle_s, sync_cycles=SYNC_CYCLES, count=COUNT_CYCLES, f_hz=FS_HZ)
     error_pct = abs(steady - transistor["amplitude_v"]) / transistor["amplitude_v"] * 100
 
+    # The restart case, timed for the datasheet against the transistor run's own wall time.
+    # Ready is taken at the trip itself, without the detector's few microseconds.
+    began = time.perf_counter()
+    restart_s = settle_s + envelope.time_to_amplitude(rneg_of_amplitude, RM_OHM, lm_full,
+                                                      RESTART_AMPLITUDE_V, READY_AMPLITUDE_V)
+    predict_s = time.perf_counter() - began
+
+    # full-Q start-up envelope from en, for the datasheet
+    envelope_time, envelope_amplitude = solved[FULL_Q]
+    with open(folder / "envelope_full_q.csv", "w") as stream:
+        stream.write("time_ms,xin_mv\n")
+        for moment, amplitude in zip(envelope_time, envelope_amplitude):
+            stream.write(f"{(settle_s + moment) * 1e3:.6g},{amplitude * 1e3:.6g}\n")
+
     # Phase-noise floor, an estimate. Additive noise at xin 1 MHz from the carrier gives
     # L = S_v / A^2, since the full-Q crystal's half bandwidth is only 160 Hz. The squarer's
     # first stage samples its own wideband noise at each crossing, which folds in as
@@ -204,8 +221,11 @@ def main():
         "time_to_clock_ms": time_to_clock_s * 1e3,
         "amplitude_error_pct": error_pct,
         "model_amplitude_mv": steady * 1e3,
-        "model_envelope_low_q_mv": solved[LOW_Q] * 1e3,
-        "model_envelope_full_q_mv": solved[FULL_Q] * 1e3,
+        "model_envelope_low_q_mv": solved[LOW_Q][1][-1] * 1e3,
+        "model_envelope_full_q_mv": solved[FULL_Q][1][-1] * 1e3,
+        "restart_ready_us": restart_s * 1e6,
+        "restart_predict_ms": predict_s * 1e3,
+        "model_fitted_s": fitted_s,
         "transistor_amplitude_mv": transistor["amplitude_v"] * 1e3,
         "transistor_peak_mv": transistor["peak_v"] * 1e3,
         "transistor_drift_pct": transistor["drift_pct"],

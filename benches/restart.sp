@@ -19,8 +19,11 @@ xcrystal xin xout crystal q=50000 kick_v=750 kick_t=10n
 
 .control
 set num_threads=1
-save v(xin) v(xout) v(clk_raw) v(clk_out) v(ready) i(vsupply) i(vamplifier)
+save v(en) v(xin) v(xout) v(clk_raw) v(clk_out) v(ready) i(vsupply) i(vamplifier)
+shell date +%s.%N | tee clock_start.txt
 tran 1n 400u
+shell date +%s.%N | tee clock_stop.txt
+let en = v(en)
 let xin = v(xin)
 let xout = v(xout)
 let clk_raw = v(clk_raw)
@@ -30,6 +33,6 @@ let isupply = -i(vsupply)
 let iamp = i(vamplifier)
 set wr_singlescale
 set wr_vecnames
-wrdata top_waves.txt xin xout clk_raw clk_out ready isupply iamp
+wrdata top_waves.txt en xin xout clk_raw clk_out ready isupply iamp
 .endc
 .end

@@ -45,6 +45,7 @@ def waves(time, amplitude=0.44, mean=0.6, **overrides):
     sine = np.sin(2 * np.pi * FREQUENCY * time)
     result = {
         "time": time,
+        "en": ramp(time, 100e-9, 101e-9, 0.0, VDD),
         "xin": mean + amplitude * sine,
         "xout": 0.8 - 1.04 * amplitude * sine,
         "clk_raw": clock(time),
@@ -281,6 +282,80 @@ def test_ready_falling_edge_is_no_trip():
     assert figures["ready_rises"] == 0
 
 
+@pytest.mark.parametrize("enable, ready_rise", [(0.1e-6, 3.0e-6), (1.3e-6, 2.2e-6)])
+def test_ready_after_en(enable, ready_rise):
+    time = time_grid()
+    data = waves(time, en=ramp(time, enable, enable + 1e-9, 0.0, VDD),
+                 ready=ramp(time, ready_rise, ready_rise + 1e-9, 0.0, VDD))
+    figures = measure_top.measure(data, VDD)
+    assert figures["ready_after_en_us"] == pytest.approx((ready_rise - enable) * 1e6, abs=2e-3)
+
+
+def test_ready_after_en_takes_the_first_rise():
+    time = time_grid()
+    ready = np.where((time > 6.01e-6) & (time < 9.01e-6) | (time > 14.01e-6), VDD, 0.0)
+    figures = measure_top.measure(waves(time, ready=ready), VDD)
+    assert figures["ready_after_en_us"] == pytest.approx(6.01 - 0.1005, abs=2e-3)
+
+
+def test_no_ready_after_en_without_a_rise():
+    time = time_grid()
+    figures = measure_top.measure(waves(time, ready=np.zeros(time.size)), VDD)
+    assert "ready_after_en_us" not in figures
+
+
+@pytest.mark.parametrize("en", ["low", "falling"])
+def test_en_that_never_rises_fails(en):
+    time = time_grid()
+    level = np.zeros(time.size) if en == "low" else ramp(time, 1e-6, 1.001e-6, VDD, 0.0)
+    with pytest.raises(measure_top.WaveError, match="en never rises"):
+        measure_top.measure(waves(time, en=level), VDD)
+
+
+# wall clock of the run
+
+def write_clock(folder, start, stop):
+    (folder / "clock_start.txt").write_text(f"{start}\n")
+    (folder / "clock_stop.txt").write_text(f"{stop}\n")
+
+
+def test_clock_seconds(tmp_path):
+    write_clock(tmp_path, "1798145852.250000000", "1798147052.750000000")
+    assert measure_top.read_clock(tmp_path) == pytest.approx(1200.5, abs=1e-3)
+
+
+def test_clock_swapped_fails(tmp_path):
+    write_clock(tmp_path, "1798147052.75", "1798145852.25")
+    with pytest.raises(measure_top.WaveError, match="before it starts"):
+        measure_top.read_clock(tmp_path)
+
+
+@pytest.mark.parametrize("stop", ["", "12:30", "1798147052.75 1798147053.75", "inf"])
+def test_garbled_clock_fails(tmp_path, stop):
+    write_clock(tmp_path, "1798145852.25", stop)
+    with pytest.raises(measure_top.WaveError, match="clock_stop.txt"):
+        measure_top.read_clock(tmp_path)
+
+
+def test_clock_option(tmp_path, capsys, valid_text):
+    path = tmp_path / "top_waves.txt"
+    path.write_text(valid_text)
+    code, out, err = run_main(path, capsys)
+    assert code == 0, err
+    assert "transistor_run_s" not in parse(out)
+
+    code = measure_top.main([str(path), "--vdd", str(VDD), "--clock"])
+    captured = capsys.readouterr()
+    assert code != 0 and captured.out == ""
+    assert "clock_start.txt: no such file" in captured.err
+
+    write_clock(tmp_path, "100.0", "1300.0")
+    code = measure_top.main([str(path), "--vdd", str(VDD), "--clock"])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    assert parse(captured.out)["transistor_run_s"] == pytest.approx(1200.0)
+
+
 # XOUT headroom
 
 @pytest.mark.parametrize("dip_cycle", [352, 608])
@@ -350,7 +425,7 @@ def test_envelope_dip_is_no_overshoot():
 
 def test_file_with_columns_in_any_order(tmp_path, capsys):
     time = time_grid(largest=2e-9)
-    columns = ("iamp", "ready", "time", "xout", "clk_out", "isupply", "xin", "clk_raw")
+    columns = ("iamp", "ready", "time", "xout", "clk_out", "en", "isupply", "xin", "clk_raw")
     code, out, err = run_main(write_waves(tmp_path / "top_waves.txt", waves(time), columns), capsys)
     assert code == 0, err
     figures = parse(out)
