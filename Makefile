@@ -50,6 +50,22 @@ crossings: build extracted
 	    xargs -P 3 -I BENCH sh -c 'signoff sim sweeps/crossings.toml BENCH --samples 0 \
 	        > build/crossings/BENCH.log 2>&1 || echo "BENCH failed, see build/crossings/BENCH.log"'
 
+# The datasheet's curves, about 25 minutes. Every run gets its own --out folder, because a
+# signoff sim empties its default one, other corners included. Two runs at a time, longest first.
+.PHONY: datasheet
+datasheet: build extracted
+	mkdir -p build/datasheet/logs
+	printf '%s\n' \
+	    "sweeps/datasheet.toml top tt_m40" "sweeps/datasheet.toml top tt_0" \
+	    "sweeps/datasheet.toml top tt_27" "sweeps/datasheet.toml top tt_55" \
+	    "sweeps/datasheet.toml top tt_85" "$(CONFIG) model tt" \
+	    "sweeps/datasheet.toml squarer_sweep tt_27" "sweeps/datasheet.toml negres_current tt_27" \
+	    "sweeps/datasheet.toml negres tt_27" "sweeps/datasheet.toml phase_noise tt_27" | \
+	    xargs -P 2 -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 \
+	        --out build/datasheet/$$1_$$2 > build/datasheet/logs/$$1_$$2.log 2>&1 || \
+	        { echo "$$1 $$2 failed, see build/datasheet/logs/$$1_$$2.log"; exit 1; }'
+	python3 doc/plots/datasheet.py
+
 # Magic's amplifier and regulator with their fingers merged, which the core's benches simulate:
 # the flat netlists made the top bench twice as slow.
 extracted: layout

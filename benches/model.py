@@ -31,6 +31,7 @@ READY_AMPLITUDE_V = 0.2
 SYNC_CYCLES = 2
 COUNT_CYCLES = 2048
 ENVELOPE_STEPS = 4000
+TABLE_POINTS = 1000
 
 # sampling: at most 40 a corner, two at a time
 INITIAL_SAMPLES = 16
@@ -153,8 +154,15 @@ def main():
     def nominal(amplitude):
         return np.array([[min(max(amplitude, low), high) / AMPLITUDE_SCALE_V, 0.5, 0.5, 0.5, 0.5]])
 
+    # Rneg is tabulated once against log amplitude. One call of the fit takes about 3 ms, and
+    # the envelope solutions below need some 40,000 values.
+    began = time.perf_counter()
+    table_log = np.linspace(math.log(low), math.log(high), TABLE_POINTS)
+    table_rneg = rneg_fit.predict(np.vstack([nominal(math.exp(value)) for value in table_log]))
+    table_s = time.perf_counter() - began
+
     def rneg_of_amplitude(amplitude):
-        return float(rneg_fit.predict(nominal(amplitude))[0])
+        return float(np.interp(math.log(min(max(amplitude, low), high)), table_log, table_rneg))
 
     if not rneg_of_amplitude(low) > RM_OHM > rneg_of_amplitude(high):
         raise BenchError(f"the fitted Rneg does not cross {RM_OHM:g} ohm between "
@@ -192,12 +200,13 @@ def main():
         bias_settle_s=settle_s, sync_cycles=SYNC_CYCLES, count=COUNT_CYCLES, f_hz=FS_HZ)
     error_pct = abs(steady - transistor["amplitude_v"]) / transistor["amplitude_v"] * 100
 
-    # The restart case, timed for the datasheet against the transistor run's own wall time.
-    # Ready is taken at the trip itself, without the detector's few microseconds.
+    # The restart case, timed for the datasheet against the transistor run's own wall time,
+    # the Rneg table included. Ready is taken at the trip itself, without the detector's few
+    # microseconds.
     began = time.perf_counter()
     restart_s = settle_s + envelope.time_to_amplitude(rneg_of_amplitude, RM_OHM, lm_full,
                                                       RESTART_AMPLITUDE_V, READY_AMPLITUDE_V)
-    predict_s = time.perf_counter() - began
+    predict_s = table_s + time.perf_counter() - began
 
     # full-Q start-up envelope from en, for the datasheet
     envelope_time, envelope_amplitude = solved[FULL_Q]

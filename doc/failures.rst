@@ -179,3 +179,13 @@ Model: active learning misses the sinc peaks
     lobes, so a peak is found late or not at all. The test stays in as a listed miss (strict
     xfail), and the bench uses equal weights, with which the sigmoid test of Figure 3 reaches
     0.34% NMSE after 25 samples.
+
+Model: the bench ran over its 6 minutes a corner
+    The model bench took 7.1 minutes at tt. Its folder's time stamps showed 2 minutes for the
+    40 samples and 75 seconds for the Q = 1,000 core run, with almost 3 minutes between them,
+    where only the fits and the envelope solutions run. The fits take 0.1 s each, but one call
+    of a fit takes about 3 ms, and the envelope integrals and the Runge-Kutta solutions called
+    it some 40,000 times. Rneg is now tabulated once, at 1000 points in log amplitude, and
+    interpolated. On the samples of the last CI run at tt the table gives the same steady
+    amplitude within 1 uV and the same growth time to 0.01 us, and one signoff sim of the
+    bench at tt (21:08 UTC, with two helpers' runs on the machine) took 5.6 minutes.

@@ -1,6 +1,6 @@
 """Known-answer runs of the measurement blocks of the squarer, servo, startup, powerdown,
-ready_trip, regulator_law and vref_late benches. Each bench's own .control block runs in ngspice on ideal sources whose
-figures are known, in place of the transistors."""
+ready_trip, regulator_law, vref_late, squarer_sweep and negres_current benches. Each bench's own
+.control block runs in ngspice on ideal sources whose figures are known, in place of the transistors."""
 
 import math
 import re
@@ -395,3 +395,69 @@ def test_vref_late_missing_node_is_an_error(tmp_path):
     figures, errors = run_deck(tmp_path, vref_deck("0").replace("bclk_ok clk_ok", "bclk_ok other"))
     assert errors
     assert "ready_rises" not in figures
+
+
+# squarer_sweep
+
+def sweep_points(bench):
+    return [int(point) for point in re.search(r"^\s*foreach\s+\w+\s+(.+)$",
+                                              control_block(bench), re.MULTILINE).group(1).split()]
+
+
+def squarer_sweep_deck(clock):
+    # The duty rises 1% for every 100 mV of drive, so each point has its own known answer.
+    return ("squarer_sweep measurement check\n"
+            ".param peak_mv=300\n"
+            f"vdd vdd 0 {VDD}\n"
+            "vxin xin 0 sin(0.45 {peak_mv/1000} 16meg)\n"
+            f"vclock clock 0 pulse(0 {VDD} 1.01u 0.1n 0.1n {{(0.4 + peak_mv*1e-4)*{PERIOD} - 0.1n}} {PERIOD})\n"
+            + clock + control_block("squarer_sweep.sp") + ".end\n")
+
+
+def test_squarer_sweep_known(tmp_path):
+    figures = run_clean(tmp_path, squarer_sweep_deck("bclk clk_raw 0 v=v(clock)\n"))
+    points = sweep_points("squarer_sweep.sp")
+    assert len(points) >= 6
+    for peak in points:
+        assert figures[f"duty_pct_{peak}mv"] == pytest.approx(40 + peak / 100, abs=0.05)
+        assert figures[f"xin_peak_mv_{peak}mv"] == pytest.approx(peak, rel=1e-3)
+        assert figures[f"duty_edges_{peak}mv"] == 41
+
+
+def test_squarer_sweep_missing_cycle_reads_zero(tmp_path):
+    # one cycle gone at 350 mV only
+    gate = "vgate gate 0 pwl(0 1 2.5u 1 2.5001u {min(1, abs(peak_mv - 350))} 2.6u {min(1, abs(peak_mv - 350))} 2.6001u 1)\n"
+    figures = run_clean(tmp_path, squarer_sweep_deck(gate + "bclk clk_raw 0 v=v(clock)*v(gate)\n"))
+    assert figures["duty_pct_350mv"] == 0
+    assert figures["duty_edges_350mv"] < 41
+    assert figures["duty_pct_300mv"] == pytest.approx(43.0, abs=0.05)
+
+
+# negres_current
+
+def negres_current_deck(xout=True):
+    # ground-pin current 1.1 times the nominal, and a negative conductance that makes Rneg half of it
+    return ("negres_current measurement check\n"
+            ".param nominal_ua=300\n"
+            f"vsupply vdd 0 {VDD}\n"
+            "iload vdd amplifier_ground {1.1e-6*nominal_ua}\n"
+            "vamplifier amplifier_ground 0 0\n"
+            + ("vxout xout 0 0.8\n" if xout else "vxout other 0 0.8\n")
+            + "gneg xout xin xin xout {2/nominal_ua}\n"
+            "iarm xout xin dc 0 ac 1\n"
+            + control_block("negres_current.sp") + ".end\n")
+
+
+def test_negres_current_known(tmp_path):
+    figures = run_clean(tmp_path, negres_current_deck())
+    points = sweep_points("negres_current.sp")
+    assert len(points) >= 8
+    for nominal in points:
+        assert figures[f"amplifier_ua_{nominal}ua"] == pytest.approx(1.1 * nominal, rel=1e-6)
+        assert figures[f"rneg_ohm_{nominal}ua"] == pytest.approx(nominal / 2, rel=1e-6)
+        assert figures[f"xout_mv_{nominal}ua"] == pytest.approx(800, rel=1e-6)
+
+
+def test_negres_current_missing_node_is_an_error(tmp_path):
+    figures, errors = run_deck(tmp_path, negres_current_deck(xout=False))
+    assert errors
