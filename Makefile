@@ -77,7 +77,7 @@ extracted: layout
 
 # Full-Q restart from 100 mV at tt alone, about 20 minutes; signoff run holds it in CI too.
 restart: build
-	signoff sim $(CONFIG) restart --corner tt --samples 0
+	signoff sim signoff/restart.toml restart --corner tt --samples 0
 
 clean:
 	rm -rf build

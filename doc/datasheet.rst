@@ -6,8 +6,8 @@ One NMOS sustains the crystal from a PMOS current source. A Vittoz-style regulat
 current as the amplitude grows, so the XIN amplitude settles near 400 mV peak at every corner.
 A self-biased inverter squares the XIN sine into clk_raw, an amplitude-ready comparator reports
 when the XIN peak passes 200 mV, and a standard-cell qualifier releases the clock only after
-ready has held for a programmed number of cycles. With en low the macro draws well under a
-nanoamp.
+ready has held for a programmed number of cycles. With en low the macro draws about 0.4 nA
+at ff_hot.
 
 .. code-block:: text
 
@@ -418,7 +418,8 @@ Curves
 
 The curves are drawn by ``doc/plots/datasheet.py`` from the runs of ``make datasheet``
 (``sweeps/datasheet.toml`` and the model bench, all at tt), which ran from 21:50 to 22:19 UTC on
-2026-12-24 outside CI. The amplifier, regulator, squarer and powerdown are extracted in every
+2026-12-24 outside CI. Its model step stopped on a folder that held copied files and was run
+again by hand with the target's own command line. The amplifier, regulator, squarer and powerdown are extracted in every
 one of them, and the ready comparator is a schematic where the deck includes it. The model
 bench of that run predated the Rneg table of the CI run and gives the same envelope.
 

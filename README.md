@@ -133,9 +133,10 @@ Two commands do all the set-up on a fresh machine:
 
 Other targets: `make restart` runs the full-Q restart bench alone at tt (about 20 minutes),
 `make logic` the qualifier's bench, `make flow` the stock OpenROAD flow on the qualifier (about
-2 minutes), `make layout` the GDS of the drawn blocks in `build/gds`, and `make crossings` the
-crossings of `doc/crossings.rst` (about 12 minutes on eight cores). CI runs the first four inside
-`signoff run`.
+2 minutes), `make layout` the GDS of the drawn blocks in `build/gds`, `make crossings` the
+crossings of `doc/crossings.rst` (about 12 minutes on eight cores), and `make datasheet` the
+sweeps and plots of the datasheet's curves (about 25 minutes, two runs at a time). CI runs the
+first four inside `signoff run`.
 
 CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and the Debian
 packages it needs, then runs `make test`. The last CI run took 51 minutes, against the specification's aim of 30 minutes.
@@ -156,7 +157,7 @@ against the specification's limits.
 | benches | ngspice decks, the bench crystal, the co-simulation wrapper, the top bench's measurement script, and the qualifier's bench in `logic/` |
 | flow | the ORFS configuration and script for the qualifier |
 | signoff | `lemxtalclock.toml`, one configuration a drawn block, the specification's limits, and `pending` |
-| sweeps | the crossings configuration, run outside CI |
+| sweeps | the crossings and datasheet configurations, run outside CI |
 | model | the model: sample files, ffx fit, active learning, envelope, and the bench's simulation side |
-| doc | design review, design failures, crossings and layout plots |
+| doc | the datasheet, design review, design failures, crossings, and the plots with their script |
 | tests | pytest tests, test inputs in `cases/`, planted faults in `faults/` |
