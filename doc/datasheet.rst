@@ -308,7 +308,7 @@ Sources and runs.
      - ready_trip
    * - Ready after en, full-Q crystal ringing at 100 mV (us)
      -
-     - RESTART_US
+     - 197.2
      -
      -
      - extracted
@@ -396,22 +396,22 @@ follows dA/dt = A (Rneg(A) - Rm) / (2 Lm), with the steady amplitude where Rneg(
      - Transistors
      - Difference
    * - Steady XIN amplitude, Q = 1,000 (mV)
-     - MODEL_MV
-     - TRANSISTOR_MV
-     - AGREE_PCT
+     - 396.3
+     - 397.5
+     - -0.3%
    * - en to the first ready, full-Q crystal ringing at 100 mV (us)
-     - MODEL_RESTART_US
-     - RESTART_US
-     - RESTART_PCT
+     - 205.6
+     - 197.2
+     - +4.3%
 
 The model's restart figure is its bias settling plus the growth from 100 to 200 mV. It leaves
 out the few microseconds that the ready comparator's detector takes, and the transistor figure
 is the restart bench's time from en to the first rise of ready.
 
-The model predicts the restart case in PREDICT_MS ms (its Rneg table and the envelope
-integral), against TRANSISTOR_S s for the transistor restart run, a ratio of RATIO. Both are
+The model predicts the restart case in 10.9 ms (its Rneg table and the envelope
+integral), against 1559 s for the transistor restart run, a ratio of about 143,000. Both are
 wall times measured in the same CI run, so both carry that run's load. Building the model
-takes longer: its 40 sampling runs and fits took FITTED_S s at tt in that run.
+takes longer: its 40 sampling runs and fits took 114 s at tt in that run.
 
 Curves
 ------
@@ -419,9 +419,10 @@ Curves
 The curves are drawn by ``doc/plots/datasheet.py`` from the runs of ``make datasheet``
 (``sweeps/datasheet.toml`` and the model bench, all at tt), which ran from 21:50 to 22:19 UTC on
 2026-12-24 outside CI. Its model step stopped on a folder that held copied files and was run
-again by hand with the target's own command line. The amplifier, regulator, squarer and powerdown are extracted in every
-one of them, and the ready comparator is a schematic where the deck includes it. The model
-bench of that run predated the Rneg table of the CI run and gives the same envelope.
+again by hand with the target's own command line. The amplifier, regulator, squarer and
+powerdown are extracted in every one of them, and the ready comparator is a schematic where the
+deck includes it. The model bench of that run predated the Rneg table of the CI run, and its
+bias settling, growth and time to clock are the same as in the CI run.
 
 .. image:: plots/amplitude_temperature.png
    :width: 80%
@@ -504,4 +505,5 @@ A figure's source is one of these:
   OpenROAD flow on sky130hd.
 
 Every figure in the tables, unless its row says otherwise, comes from the clean-clone CI run
-CI_RUN. The curves name their own runs.
+of 2026-12-24, 23:20 to 23:47 UTC (``.ci/run`` on commit 1241438, exit 0, SIGNOFF PASS
+on every configuration in ``signoff/``). The curves name their own runs.

@@ -189,3 +189,13 @@ Model: the bench ran over its 6 minutes a corner
     interpolated. On the samples of the last CI run at tt the table gives the same steady
     amplitude within 1 uV and the same growth time to 0.01 us, and one signoff sim of the
     bench at tt (21:08 UTC, with two helpers' runs on the machine) took 5.6 minutes.
+
+CI: over its 30 minutes
+    The clean-clone CI runs took 47 and 51 minutes, and one after the model's Rneg table still
+    took 40 (22:37 UTC). The folders' time stamps showed that signoff starts a configuration's
+    runs in the order of its rows, the locked rows first, so the full-Q restart, the last
+    project row, started 22 to 24 minutes in and then ran alone for 17 to 25 minutes. Listing
+    its bench first changed nothing. The restart and the late-vref runs, the core's two longest,
+    now have configurations of their own (signoff/restart.toml and signoff/vref_late.toml), with
+    the same benches and rows, which CI starts at once beside the others. The next clean-clone
+    run (23:20 UTC) took 27 minutes.

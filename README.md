@@ -26,9 +26,10 @@ runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA
 
 The amplitude is set by a peak detector on a divider of xin weighed against a vref replica,
 with a gain stage ahead of a weak-inversion law, so it is flat over temperature. The figures
-below come from the clean-clone CI run of 2026-12-24 on the final commit (`.ci/run`, 19:03 to
-19:54 UTC, exit 0, SIGNOFF PASS for `lemxtalclock` and for the amplifier, regulator, squarer and
-powerdown configurations), read from its `spec/values.csv`. In that run the amplifier,
+below come from the clean-clone CI run of 2026-12-24 on commit 1241438 (`.ci/run`, 23:20 to
+23:47 UTC, exit 0, SIGNOFF PASS for every configuration: `lemxtalclock`, `restart`, `vref_late`,
+and the amplifier, regulator, squarer and powerdown), read from their `spec/values.csv` and
+bench logs. In that run the amplifier,
 regulator, squarer and powerdown are simulated from their extracted layouts (capacitance
 only). The ready comparator and the qualifier's standard cells have no layout, so signoff
 labels most of these runs "schematic". Lines marked otherwise name their own run. The
@@ -61,6 +62,7 @@ crossings are in `doc/crossings.rst`.
 | ready and clk_ok high with vref at 0 V (project) | never | 0 / 0 | 0 / 0 | 0 / 0 | vref_late |
 | ready rises once vref arrives (project) | at least once | 1 | 1 | 1 | vref_late |
 | XIN peak at the first ready, full-Q restart from 100 mV (project) | 180 to 220 mV | 193.6 (one rise) | | | restart |
+| en to the first ready in that restart (information) / the model's figure | none | 197.2 / 205.6 us | | | restart / model |
 | power-down supply current | at most 0.5 uA at ff_hot | | | 0.00036 | powerdown |
 | qualifier bench errors, Icarus and Verilator / unknowns after reset | 0 / 0 | 0 / 0 | | | logic |
 | qualifier worst slack (slow and fast, 5% derate) / route violations | at least 0 ns / 0 | 0.187 ns / 0 | | | flow |
@@ -71,12 +73,22 @@ crossings are in `doc/crossings.rst`.
 Blank cells were not run. The phase-noise row is a stretch row, printed and gating nothing, and
 it misses by about 11 dB, mostly from the squarer's sampled wideband noise. The model samples
 the extracted amplifier and regulator, fits its negative resistance and current with ffx, and
-solves the crystal's envelope (`model/`, `benches/model.py`). The second circuit fault and the
-datasheet are not built yet and stand in `signoff/pending`.
+solves the crystal's envelope (`model/`, `benches/model.py`). Each corner's model bench took
+about 3.2 minutes in that run. The datasheet, `doc/datasheet.rst`, gives every figure with its
+source and run, the ports and their rules, the operating conditions, the in-rush and power-down
+currents, and the main curves.
+
+The four planted faults are all caught in that run: the precharge gate on the wrong phase
+(xout_mean), the reference's degeneration resistor drawn twice as long (negative_resistance,
+151 to 196 ohm, which also moves the model's Rneg from 286 to 158 ohm and its time to clock
+from 1.12 to 2.40 ms at tt in one signoff sim of the faulted copy), the arm delay's serpentine
+drawn short (powerdown configuration), and the qualifier's count compared one short
+(logic_bench).
 
 Each drawn block has its own configuration in `signoff/` (SIGNOFF PASS in the same CI run,
 zero DRC errors in KLayout and Magic and an LVS match in netgen), and its layout is drawn by
-`layout/draw.py`. Areas from that run: amplifier 4197 um2, regulator 20414 um2, squarer 1275 um2,
+`layout/draw.py`. The two longest runs of the core, the full-Q restart and the late vref, have
+configurations of their own too, so that CI starts them at once beside `lemxtalclock`. Areas from that run: amplifier 4197 um2, regulator 20414 um2, squarer 1275 um2,
 powerdown 12157 um2.
 
 | amplifier | regulator | squarer | powerdown |
@@ -139,7 +151,8 @@ sweeps and plots of the datasheet's curves (about 25 minutes, two runs at a time
 first four inside `signoff run`.
 
 CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and the Debian
-packages it needs, then runs `make test`. The last CI run took 51 minutes, against the specification's aim of 30 minutes.
+packages it needs, then runs `make test`. The last CI run took 27 minutes on eight cores,
+against the specification's aim of 30 minutes.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation
 libraries, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in
