@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[0] = str(ROOT)
 
-from model import active, bench, envelope, samples  # noqa: E402
+from model import active, bench, envelope, noise, samples  # noqa: E402
 from model import fit as fitting  # noqa: E402
 from model.bench import BenchError  # noqa: E402
 
@@ -210,21 +210,18 @@ def main():
 
     # full-Q start-up envelope from en, for the datasheet
     envelope_time, envelope_amplitude = solved[FULL_Q]
-    with open(folder / "envelope_full_q.csv", "w") as stream:
-        stream.write("time_ms,xin_mv\n")
-        for moment, amplitude in zip(envelope_time, envelope_amplitude):
-            stream.write(f"{(settle_s + moment) * 1e3:.6g},{amplitude * 1e3:.6g}\n")
+    samples.save(folder / "envelope_full_q.csv", ["time_ms"], (settle_s + envelope_time) * 1e3,
+                 ["xin_mv"], envelope_amplitude * 1e3)
 
-    # Phase-noise floor, an estimate. Additive noise at xin 1 MHz from the carrier gives
-    # L = S_v / A^2, since the full-Q crystal's half bandwidth is only 160 Hz. The squarer's
-    # first stage samples its own wideband noise at each crossing, which folds in as
-    # sigma^2 / (2 A^2 f0), with sigma^2 its output noise over its band referred to xin by its
-    # gain at 16 MHz. Both are small-signal at the enabled operating point, before any amplitude.
+    # Phase-noise floor, an estimate: additive noise at xin 1 MHz from the carrier and the
+    # squarer's sampled noise, both small-signal at the enabled operating point, carried
+    # through the model's amplitude.
     xin_noise = core_noise.printed(["xin_noise_v2", "amplifier_ua"])
     squarer = squarer_noise.printed(["first_gain", "first_output_v2"])
-    sigma_v2 = squarer["first_output_v2"] / squarer["first_gain"] ** 2
-    floor = (xin_noise["xin_noise_v2"] / steady ** 2
-             + sigma_v2 / (2 * steady ** 2 * FS_HZ))
+    sigma_v2 = noise.sampled_variance(squarer["first_output_v2"], squarer["first_gain"])
+    additive, sampled = noise.phase_noise(bench.NOISE_OFFSET_HZ, xin_noise["xin_noise_v2"],
+                                          sigma_v2, steady, FS_HZ, FULL_Q)
+    floor = float(additive + sampled)
 
     figures = {
         "time_to_clock_ms": time_to_clock_s * 1e3,

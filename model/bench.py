@@ -43,6 +43,7 @@ SETTLE_FRACTION = 0.05
 
 # noise runs
 NOISE_OFFSET_HZ = 1e6
+NOISE_SPECTRUM_FILE = "xin_noise.txt"
 
 SUSTAINING_MODEL = "sky130_fd_pr__nfet_01v8"
 SOURCE_MODEL = "sky130_fd_pr__pfet_01v8"
@@ -517,9 +518,20 @@ def measure_startup(table):
     return time[last] + fraction * (time[last + 1] - time[last]) - STARTUP_EN_S
 
 
-def core_noise_deck(root, header, netlist, vdd, temp):
-    """Noise at xin at 1 MHz from the carrier, core enabled, full-Q crystal on the pins."""
+def core_noise_deck(root, header, netlist, vdd, temp, sweep=None):
+    """Noise at xin at 1 MHz from the carrier, core enabled, full-Q crystal on the pins. A sweep
+    (points, first offset, last offset) in place of the one offset also writes the spectrum
+    against the offset to NOISE_SPECTRUM_FILE."""
     frequency = F_DRIVE_HZ + NOISE_OFFSET_HZ
+    if sweep is None:
+        analysis = f"lin 1 {frequency:.8g} {frequency:.8g}"
+        spectrum = ""
+    else:
+        points, first, last = sweep
+        analysis = f"lin {points:d} {F_DRIVE_HZ + first:.10g} {F_DRIVE_HZ + last:.10g}"
+        spectrum = (f"let offset = real(frequency) - {F_DRIVE_HZ:.10g}\n"
+                    f"set wr_singlescale\nset wr_vecnames\n"
+                    f"wrdata {NOISE_SPECTRUM_FILE} offset onoise_spectrum\n")
     return f"""* lemxtalclock model noise at xin: core at en = 1, full-Q crystal, {frequency / 1e6:g} MHz
 .include {header}
 .include {netlist}
@@ -540,9 +552,9 @@ rref vref_source vref 10k
 .control
 set num_threads=1
 * An op ahead of the noise analysis left its own operating point without convergence.
-noise v(xin) vref_source lin 1 {frequency:.8g} {frequency:.8g}
+noise v(xin) vref_source {analysis}
 setplot noise1
-let xin_noise_v2 = onoise_spectrum^2
+{spectrum}let xin_noise_v2 = onoise_spectrum^2
 print xin_noise_v2
 op
 let amplifier_ua = i(vamplifier)*1e6

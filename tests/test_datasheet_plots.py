@@ -118,9 +118,17 @@ def test_sweep_missing_log_fails(tmp_path):
         datasheet.sweep(tmp_path / "run.log", sweep_deck(tmp_path), ["duty_pct_{}mv"])
 
 
-@pytest.mark.parametrize("text", ["time_ms,xin_mv\n0,1\n1,2o\n", "time,xin\n0,1\n1,2\n",
-                                  "time_ms,xin_mv\n0,1\n1\n", "time_ms,xin_mv\n0,1\n1,nan\n",
-                                  "time_ms,xin_mv\n0,1\n", ""])
+def test_read_columns_known(tmp_path):
+    table = datasheet.read_columns(write(tmp_path / "envelope.csv", "in:time_ms,out:xin_mv\n0,1\n2,30\n"),
+                                   ["time_ms", "xin_mv"])
+    assert list(table["time_ms"]) == [0, 2]
+    assert list(table["xin_mv"]) == [1, 30]
+
+
+@pytest.mark.parametrize("text", ["in:time_ms,out:xin_mv\n0,1\n1,2o\n", "in:time,out:xin\n0,1\n1,2\n",
+                                  "in:time_ms,out:xin_mv\n0,1\n1\n",
+                                  "in:time_ms,out:xin_mv\n0,1\n1,nan\n",
+                                  "in:time_ms,out:xin_mv\n0,1\n", "time_ms,xin_mv\n0,1\n1,2\n", ""])
 def test_read_columns_garbled_fails(tmp_path, text):
     with pytest.raises(datasheet.PlotError):
         datasheet.read_columns(write(tmp_path / "envelope.csv", text), ["time_ms", "xin_mv"])
@@ -142,7 +150,7 @@ def envelope_files(runs, settle_us, growth_ms):
     amplitude = np.minimum(10 ** time, 400)
     folder = datasheet.run_folder("model", "tt")
     write(folder / "envelope_full_q.csv",
-          "time_ms,xin_mv\n" + "".join(f"{t:.6g},{a:.6g}\n" for t, a in zip(time, amplitude)))
+          "in:time_ms,out:xin_mv\n" + "".join(f"{t:.6g},{a:.6g}\n" for t, a in zip(time, amplitude)))
     write(folder / "command.log", f"time_to_clock_ms = 2.43\nbias_settle_us = {settle_us}\n"
           f"growth_ms = {growth_ms}\n")
 

@@ -1,7 +1,6 @@
 """Generated plots for the datasheet, drawn from the runs that make datasheet leaves in build/datasheet."""
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -13,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from model import noise, samples  # noqa: E402
 from model.bench import BenchError, read_printed  # noqa: E402
 
 RUNS = ROOT / "build" / "datasheet"
@@ -77,27 +77,14 @@ def sweep(path, deck, names):
 
 
 def read_columns(path, names, least=2):
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: missing, run make datasheet first")
-    with open(path, newline="") as stream:
-        rows = list(csv.reader(stream))
-    if not rows or rows[0] != list(names):
-        raise PlotError(f"{path}: header is not {','.join(names)}")
-    values = []
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != len(names):
-            raise PlotError(f"{path}:{number}: {len(row)} fields, {len(names)} expected")
-        try:
-            values.append([float(field) for field in row])
-        except ValueError:
-            raise PlotError(f"{path}:{number}: garbled row") from None
-    if len(values) < least:
-        raise PlotError(f"{path}: {len(values)} rows, at least {least} expected")
-    data = np.array(values)
-    if not np.all(np.isfinite(data)):
-        raise PlotError(f"{path}: non-finite value")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    """The two columns of a table written by model.samples.save, names as (input, output)."""
+    try:
+        _, inputs, _, outputs = samples.load(path, names[:1], names[1:])
+    except samples.SampleFileError as error:
+        raise PlotError(f"{error}, run make datasheet first") from None
+    if len(inputs) < least:
+        raise PlotError(f"{path}: {len(inputs)} rows, at least {least} expected")
+    return {names[0]: inputs[:, 0], names[1]: outputs[:, 0]}
 
 
 def limits(figure):
@@ -143,13 +130,8 @@ def peak(x, y):
 
 
 def phase_noise_dbc(offset_hz, xin_v2, sigma_v2, amplitude_v, f0_hz=F0_HZ, q=FULL_Q):
-    """Additive, sampled and total phase noise in dBc/Hz.
-
-    Noise added inside the loop is raised by Leeson's factor 1 + (f0/(2 Q fm))^2 close in, while
-    the squarer samples its own noise outside the loop, so only the additive part is shaped."""
-    leeson = 1 + (f0_hz / (2 * q * np.asarray(offset_hz))) ** 2
-    additive = np.asarray(xin_v2) * leeson / amplitude_v ** 2
-    sampled = np.full_like(additive, sigma_v2 / (2 * amplitude_v ** 2 * f0_hz))
+    """Additive, sampled and total phase noise in dBc/Hz (model.noise)."""
+    additive, sampled = noise.phase_noise(offset_hz, xin_v2, sigma_v2, amplitude_v, f0_hz, q)
     return (10 * np.log10(additive), 10 * np.log10(sampled), 10 * np.log10(additive + sampled))
 
 
