@@ -3,11 +3,12 @@ lemxtalclock datasheet
 
 lemxtalclock is a 16 MHz Pierce crystal-oscillator hard macro for a microcontroller on SKY130.
 One NMOS sustains the crystal from a PMOS current source. A Vittoz-style regulator cuts that
-current as the amplitude grows, so the XIN amplitude settles near 400 mV peak at every corner.
+current as the amplitude grows, so the XIN amplitude settles near 400 mV peak at every corner
+(385.8 to 411.6 mV in the CI run named under Sources and runs, extracted blocks).
 A self-biased inverter squares the XIN sine into clk_raw, an amplitude-ready comparator reports
 when the XIN peak passes 200 mV, and a standard-cell qualifier releases the clock only after
 ready has held for a programmed number of cycles. With en low the macro draws about 0.4 nA
-at ff_hot.
+at ff_hot (powerdown bench, same run).
 
 .. code-block:: text
 
@@ -107,22 +108,25 @@ Operation
 ---------
 
 When en rises, powerdown switches vdd_sw on and releases its clamps. The regulator starts at
-zero amplitude and gives the amplifier its largest current (266 uA at tt). For its first 1.5 to
-2.1 us the precharge shorts xin to xout and to Rb, so the gate lands on its bias at once. The
-amplitude then grows with a time constant of 2 Lm / (Rneg - Rm), about 160 us at full Q. The
+zero amplitude and gives the amplifier its largest current (266 uA at tt, startup bench of the
+CI run, extracted). For its first 1.5 to 2.1 us the precharge shorts xin to xout and to Rb, so
+the gate lands on its bias at once. The amplitude then grows with a time constant of
+2 Lm / (Rneg - Rm), about 160 us at full Q (the model's small-signal Rneg of 286 ohm at tt). The
 regulator's peak detector weighs a divider of xin against a replica at vref and cuts the
 amplifier current until the amplitude sits near 400 mV. ready may rise only after powerdown's
 arm, 2.2 to 3.2 us after en, and then rises once the XIN peak passes 200 mV. The qualifier
 synchronises ready to clk_raw, counts 16 << count_select cycles, and opens its gate during a
 low phase of clk_raw, so clk_out starts with a whole pulse. If ready falls before release, the
-count restarts.
+count restarts. The precharge and arm times come from a copy of the startup bench that also
+saved the arm and precharge nodes, run at each corner on the schematic before the blocks were drawn;
+that copy is not in the repository.
 
 With en low, vbp is held at vdd, xin, xout, clk_raw and ready are held at vss, and vdd_sw is
-off. The supply current is then 0.00036 uA at ff_hot.
+off. The supply current is then 0.00036 uA at ff_hot (powerdown bench of the CI run).
 
 The in-rush after enable comes from the precharge and the bias start-up. The startup bench
-(amplifier, regulator and powerdown with the crystal at rest) samples the supply current on a
-2 ns step, and its peak is 1209 uA at tt, 797 uA at ss_cold and 1581 uA at ff_hot. The squarer
+(amplifier, regulator and powerdown, extracted, with the crystal at rest) samples the supply
+current on a 2 ns step, and in the CI run its peak is 1209 uA at tt, 797 uA at ss_cold and 1581 uA at ff_hot. The squarer
 and the ready comparator are not in that bench.
 
 Electrical characteristics
@@ -469,7 +473,7 @@ qualifier's standard cells are not drawn, since the specification lays out the o
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Block (block configurations of the CI run)
      - Area (um2)
    * - amplifier
      - 4197

@@ -2,7 +2,8 @@
 
 lemxtalclock is a 16 MHz Pierce crystal-oscillator hard macro for a microcontroller on SKY130.
 A single NMOS sustains the crystal, a Vittoz-style regulator trims its current so that the
-amplitude settles between 386 and 412 mV at every corner (top bench, drawn blocks extracted),
+amplitude settles between 386 and 412 mV at every corner (top bench, drawn blocks extracted,
+CI run of 23:20 UTC below),
 a self-biased inverter squares the XIN sine,
 and a SystemVerilog qualifier releases the clock only after the amplitude has been good for a programmed number of cycles. It
 runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA.
@@ -120,7 +121,7 @@ also saved arm and the precharge gate, run at each corner on the schematic.
 ## Operation
 
 When en rises, the regulator starts at zero amplitude and gives the amplifier its largest
-current (266 uA at tt on the startup bench, extracted blocks). For 1.5 to 2.1 us the precharge
+current (266 uA at tt on the startup bench of the CI run above, extracted blocks). For 1.5 to 2.1 us the precharge
 shorts xin to xout and Rb, so the gate lands on its bias at once. The amplitude then grows. The
 regulator's own peak detector, on a capacitive divider of xin, is weighed against a replica at
 vref, and a gain stage drives a weak-inversion law that cuts the amplifier current until the
@@ -169,7 +170,7 @@ against the specification's limits.
 | rtl | `clock_qualifier.sv` |
 | benches | ngspice decks, the bench crystal, the co-simulation wrapper, the top bench's measurement script, and the qualifier's bench in `logic/` |
 | flow | the ORFS configuration and script for the qualifier |
-| signoff | `lemxtalclock.toml`, one configuration a drawn block, the specification's limits, and `pending` |
+| signoff | `lemxtalclock.toml`, `restart.toml` and `vref_late.toml` with the core's cells shared in `include/core.toml`, one configuration a drawn block, the specification's limits, and `pending` |
 | sweeps | the crossings and datasheet configurations, run outside CI |
 | model | the model: sample files, ffx fit, active learning, envelope, and the bench's simulation side |
 | doc | the datasheet, design review, design failures, crossings, and the plots with their script |
