@@ -198,4 +198,6 @@ CI: over its 30 minutes
     its bench first changed nothing. The restart and the late-vref runs, the core's two longest,
     now have configurations of their own (signoff/restart.toml and signoff/vref_late.toml), with
     the same benches and rows, which CI starts at once beside the others. The next clean-clone
-    run (23:20 UTC) took 27 minutes.
+    runs took 27 minutes (23:20 UTC) and 31 minutes (23:57 UTC). The restart itself, one ngspice
+    run, took 26 and 29 minutes of that under CI's load, so it now sets the CI time, and a
+    slower run of it still misses the aim.

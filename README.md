@@ -152,8 +152,9 @@ sweeps and plots of the datasheet's curves (about 25 minutes, two runs at a time
 first four inside `signoff run`.
 
 CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and the Debian
-packages it needs, then runs `make test`. The last CI run took 27 minutes on eight cores,
-against the specification's aim of 30 minutes.
+packages it needs, then runs `make test`. The last two clean-clone CI runs took 27 and 31 minutes
+on eight cores, against the specification's aim of 30 minutes. The full-Q restart, a single
+ngspice run of 26 to 29 minutes under CI's load, sets that time.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation
 libraries, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in
