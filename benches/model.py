@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""lemxtalclock model bench: samples the amplifier and regulator, fits them, and predicts the amplitude and time to clock."""
+"""lemxtalclock model bench: samples the amplifier and regulator, fits them, and predicts the amplitude,
+time to clock, duty and phase-noise floor."""
 
 import math
 import os
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[0] = str(ROOT)
 
-from model import active, bench, envelope, noise, samples  # noqa: E402
+from model import active, bench, duty, envelope, noise, samples  # noqa: E402
 from model import fit as fitting  # noqa: E402
 from model.bench import BenchError  # noqa: E402
 
@@ -188,7 +189,8 @@ def main():
                            bench.core_noise_deck(ROOT, header, netlist_path, vdd, temp))
     squarer_noise = bench.Run(runs / "squarer_noise",
                               bench.squarer_noise_deck(header, netlist_path, vdd, temp))
-    bench.run_all([core, startup, core_noise, squarer_noise])
+    squarer_duty = bench.Run(runs / "duty", bench.duty_deck(header, netlist_path, vdd, temp))
+    bench.run_all([core, squarer_duty, startup, core_noise, squarer_noise])
 
     transistor = bench.measure_core(core.table(["xin", "isupply"]))
     settle_s = bench.measure_startup(startup.table(["iamp"]))
@@ -212,6 +214,16 @@ def main():
     envelope_time, envelope_amplitude = solved[FULL_Q]
     samples.save(folder / "envelope_full_q.csv", ["time_ms"], (settle_s + envelope_time) * 1e3,
                  ["xin_mv"], envelope_amplitude * 1e3)
+
+    # Duty, read from the squarer runs at the steady amplitude and at the amplitude when the
+    # qualifier releases clk_out, the synchroniser and the count after the ready trip.
+    duty_amplitudes, duties = bench.measure_duty(
+        squarer_duty.table([name for index in range(len(bench.DUTY_AMPLITUDES_V))
+                            for name in (f"xin{index}", f"clk{index}")]), vdd)
+    release_s = growth_s + (SYNC_CYCLES + COUNT_CYCLES) / FS_HZ
+    release_v = envelope.amplitude_at(release_s, envelope_time, envelope_amplitude)
+    samples.save(folder / "duty_amplitude.csv", ["xin_mv"], duty_amplitudes * 1e3,
+                 ["duty_pct"], duties)
 
     # Phase-noise floor, an estimate: additive noise at xin 1 MHz from the carrier and the
     # squarer's sampled noise, both small-signal at the enabled operating point, carried
@@ -248,10 +260,15 @@ def main():
         "sample_amplitude_min_mv": low * 1e3,
         "sample_amplitude_max_mv": high * 1e3,
         "phase_noise_floor_dbc": 10 * math.log10(floor),
+        "model_duty_pct": duty.duty_at(steady, duty_amplitudes, duties),
+        "model_duty_release_pct": duty.duty_at(release_v, duty_amplitudes, duties),
+        "model_release_mv": release_v * 1e3,
+        "duty_run_low_pct": float(duties.min()),
+        "duty_run_high_pct": float(duties.max()),
         "xin_noise_nv": math.sqrt(xin_noise["xin_noise_v2"]) * 1e9,
         "noise_bias_ua": xin_noise["amplifier_ua"],
         "samples": len(records),
-        "ngspice_runs": len(sampler.records) + 4,
+        "ngspice_runs": len(sampler.records) + 5,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

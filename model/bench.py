@@ -3,7 +3,8 @@
 The model's samples drive the amplifier, regulator and powerdown with a 16 MHz current between
 xout and xin in place of the crystal's motional arm, and read the negative resistance and the
 supply current at the fundamental. The same module writes the transistor run of the whole core,
-the bias-settling run and the noise runs, and parses what ngspice writes.
+the bias-settling run, the noise runs and the squarer's duty runs, and parses what ngspice
+writes.
 """
 
 import math
@@ -40,6 +41,23 @@ KICK_V_PER_V = 30 / 0.2
 STARTUP_EN_S = 1e-6
 STARTUP_STOP_S = 20e-6
 SETTLE_FRACTION = 0.05
+
+# duty runs: the squarer alone at a grid of XIN amplitudes, each on the squarer bench's source
+# (50 ohm onto 23 pF at a 0.45 V mean) and its own 20 ohm switch, from 100 mV (half the ready
+# trip) to 600 mV, past the highest steady amplitude
+DUTY_AMPLITUDES_V = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+DUTY_MEAN_V = 0.45
+DUTY_STEP = "0.25n"
+DUTY_STOP_S = 3.4e-6
+# The bias settles within 1 us of power-up, so 20 cycles are read from 2 us, as the squarer bench.
+DUTY_START_S = 2e-6
+DUTY_PERIODS = 20
+# the qualifier's three input pins (two flops' CLK and an and2's A, 5.0 fF in the kit's Liberty
+# at tt) and the squarer bench's 10 fF wire estimate
+DUTY_CLK_LOAD = "15f"
+# Each cycle lasts one period within this fraction, and swings below 10% and above 90% of vdd.
+DUTY_PERIOD_TOLERANCE = 0.1
+DUTY_SWING_FRACTION = 0.1
 
 # noise runs
 NOISE_OFFSET_HZ = 1e6
@@ -126,6 +144,57 @@ def crossing_frequency(time, values, start):
     crossings = t[rising] - x[rising] * (t[rising + 1] - t[rising]) / (x[rising + 1] - x[rising])
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
+
+
+def crossings(time, values, level, rising):
+    """Times where values cross level upwards (rising) or downwards, by straight lines."""
+    x = values - level
+    if rising:
+        index = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
+    else:
+        index = np.flatnonzero((x[:-1] >= 0) & (x[1:] < 0))
+    return time[index] - x[index] * (time[index + 1] - time[index]) / (x[index + 1] - x[index])
+
+
+def duty_cycle(time, values, vdd, start, periods, frequency=F_DRIVE_HZ):
+    """Percent of the time above vdd/2 over whole cycles from the first rise after start.
+
+    Each cycle must rise, fall once and rise again one period later, and swing below 10% and
+    above 90% of vdd, or the wave is not a clock and no duty is read."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or values.shape != time.shape:
+        raise BenchError("waveform is empty or its time and values differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise BenchError("waveform holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise BenchError("time goes backwards")
+    if not vdd > 0:
+        raise BenchError(f"vdd {vdd} is not positive")
+
+    half = vdd / 2
+    rises = crossings(time, values, half, rising=True)
+    falls = crossings(time, values, half, rising=False)
+    rises = rises[rises >= start]
+    if rises.size < periods + 1:
+        raise BenchError(f"{rises.size} rises after {start:.4g} s, {periods + 1} needed")
+    rises = rises[:periods + 1]
+    lengths = np.diff(rises) * frequency
+    if np.any(np.abs(lengths - 1) > DUTY_PERIOD_TOLERANCE):
+        worst = lengths[np.argmax(np.abs(lengths - 1))]
+        raise BenchError(f"a cycle lasts {worst:.3g} periods")
+    high = 0.0
+    for first, last in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < last)]
+        if inside.size != 1:
+            raise BenchError(f"{inside.size} falls in the cycle from {first:.4g} s")
+        cycle = values[(time >= first) & (time <= last)]
+        if not (cycle.min() < DUTY_SWING_FRACTION * vdd and
+                cycle.max() > (1 - DUTY_SWING_FRACTION) * vdd):
+            raise BenchError(f"the cycle from {first:.4g} s swings from {cycle.min():.3g} to "
+                             f"{cycle.max():.3g} V, not rail to rail")
+        high += inside[0] - first
+    return 100 * high / (rises[-1] - rises[0])
 
 # ngspice output
 
@@ -517,6 +586,61 @@ def measure_startup(table):
     fraction = (error[last] - SETTLE_FRACTION) / (error[last] - error[last + 1])
     return time[last] + fraction * (time[last + 1] - time[last]) - STARTUP_EN_S
 
+
+
+def duty_deck(header, netlist, vdd, temp):
+    """The squarer at each amplitude of DUTY_AMPLITUDES_V, side by side in one run."""
+    circuit = []
+    names = []
+    for index, amplitude in enumerate(DUTY_AMPLITUDES_V):
+        circuit += [f"* {amplitude * 1e3:g} mV peak",
+                    f"vswitch{index} switch{index} 0 pwl(0 0 100n {vdd:.6g})",
+                    f"rswitch{index} switch{index} vdd_sw{index} 20",
+                    f"vxin{index} source{index} 0 sin({DUTY_MEAN_V:g} {amplitude:.6g} "
+                    f"{F_DRIVE_HZ:.8g})",
+                    f"rxin{index} source{index} xin{index} 50",
+                    f"cxin{index} xin{index} 0 23p",
+                    f"xsquarer{index} xin{index} clk{index} vdd_sw{index} 0 squarer",
+                    f"cclk{index} clk{index} 0 {DUTY_CLK_LOAD}"]
+        names += [f"xin{index}", f"clk{index}"]
+    saved = " ".join(f"v({name})" for name in names)
+    named = "\n".join(f"let {name} = v({name})" for name in names)
+    return f"""* lemxtalclock model duty: the squarer at {len(DUTY_AMPLITUDES_V)} XIN amplitudes, each as the squarer bench drives it
+.include {header}
+.include {netlist}
+.temp {temp:.6g}
+
+{chr(10).join(circuit)}
+
+.control
+set num_threads=1
+save {saved}
+tran {DUTY_STEP} {DUTY_STOP_S:.6g} 0 {DUTY_STEP}
+{named}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt {" ".join(names)}
+.endc
+.end
+"""
+
+
+def measure_duty(table, vdd):
+    """XIN amplitude at the fundamental and clk duty, for each squarer of the duty run, over the
+    same 20 cycles."""
+    names = ["time"] + [f"{name}{index}" for index in range(len(DUTY_AMPLITUDES_V))
+                        for name in ("xin", "clk")]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise BenchError("the duty run wrote no " + ", ".join(missing))
+    time = table["time"]
+    amplitudes = []
+    duties = []
+    for index in range(len(DUTY_AMPLITUDES_V)):
+        amplitudes.append(abs(fundamental(time, table[f"xin{index}"], F_DRIVE_HZ, DUTY_START_S,
+                                          DUTY_PERIODS)))
+        duties.append(duty_cycle(time, table[f"clk{index}"], vdd, DUTY_START_S, DUTY_PERIODS))
+    return np.array(amplitudes), np.array(duties)
 
 def core_noise_deck(root, header, netlist, vdd, temp, sweep=None):
     """Noise at xin at 1 MHz from the carrier, core enabled, full-Q crystal on the pins. A sweep

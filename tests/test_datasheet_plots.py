@@ -145,6 +145,34 @@ def test_duty_with_missing_edges_fails(runs):
         datasheet.duty_data()
 
 
+def duty_files(runs, model_log):
+    points = datasheet.sweep_points(ROOT / "benches" / "squarer_sweep.sp")
+    lines = []
+    for point in points:
+        lines += [f"xin_peak_mv_{point}mv = {point}", f"duty_pct_{point}mv = {50 - int(point) / 1000}",
+                  f"duty_edges_{point}mv = 41"]
+    write(datasheet.run_folder("squarer_sweep", "tt_27") / "run.log", "\n".join(lines) + "\n")
+    folder = datasheet.run_folder("model", "tt")
+    write(folder / "duty_amplitude.csv", "in:xin_mv,out:duty_pct\n100,50.2\n300,49.9\n600,49.8\n")
+    write(folder / "command.log", model_log)
+
+
+def test_duty_reads_the_sweep_and_the_model(runs):
+    duty_files(runs, "model_amplitude_mv = 396\nmodel_duty_pct = 49.95\nmodel_release_mv = 267\n"
+               "model_duty_release_pct = 49.99\n")
+    xin_mv, duty, model_mv, model_duty, points = datasheet.duty_data()
+    assert list(model_mv) == [100, 300, 600]
+    assert list(model_duty) == [50.2, 49.9, 49.8]
+    assert duty[0] == pytest.approx(50 - xin_mv[0] / 1000)
+    assert points == {"steady": (396, 49.95), "release": (267, 49.99)}
+
+
+def test_duty_without_the_model_figures_fails(runs):
+    duty_files(runs, "model_amplitude_mv = 396\nmodel_duty_pct = 49.95\n")
+    with pytest.raises(datasheet.PlotError, match="model_release_mv"):
+        datasheet.duty_data()
+
+
 def envelope_files(runs, settle_us, growth_ms):
     time = np.linspace(0, 3, 3001)
     amplitude = np.minimum(10 ** time, 400)

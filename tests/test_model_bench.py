@@ -211,3 +211,124 @@ def test_amplifier_copy_without_the_sustaining_nfet_fails():
 def test_amplifier_copy_without_the_subcircuit_fails():
     with pytest.raises(BenchError, match="no subcircuit"):
         bench.shifted_amplifier((ROOT / "cells" / "squarer.spice").read_text())
+
+
+# duty cycle of the squarer runs
+
+VDD = 1.8
+
+
+def square(time, duty_pct, vdd=VDD, frequency=FREQUENCY, edge_s=2e-9):
+    """A clock from 0 to vdd, high for duty_pct of each period from a rise at t = 0, with
+    straight edges edge_s long."""
+    phase = np.mod(time * frequency, 1.0) / frequency
+    high_s = duty_pct / 100 / frequency
+    rising = np.clip(phase / edge_s, 0, 1)
+    falling = np.clip((phase - high_s) / edge_s, 0, 1)
+    return vdd * (rising - falling)
+
+
+@pytest.mark.parametrize("duty_pct", [40.0, 60.0, 49.9])
+def test_duty_of_a_known_clock(duty_pct):
+    time = ngspice_grid(stop=3.4e-6)
+    measured = bench.duty_cycle(time, square(time, duty_pct), VDD, 2e-6, 20)
+    assert measured == pytest.approx(duty_pct, abs=0.05)
+
+
+def test_duty_of_an_inverted_clock_is_the_complement():
+    time = ngspice_grid(stop=3.4e-6)
+    assert bench.duty_cycle(time, VDD - square(time, 40.0), VDD, 2e-6, 20) == pytest.approx(
+        60.0, abs=0.05)
+
+
+def test_duty_counts_whole_cycles_from_the_first_rise_after_start():
+    # a start inside a high phase waits for the next rise; the duty is the same
+    time = ngspice_grid(stop=3.4e-6)
+    wave = square(time, 30.0)
+    assert bench.duty_cycle(time, wave, VDD, 2e-6 + 0.1 * PERIOD, 20) == pytest.approx(30.0,
+                                                                                      abs=0.05)
+
+
+def test_duty_with_a_missing_cycle_fails():
+    time = ngspice_grid(stop=3.4e-6)
+    wave = square(time, 50.0)
+    wave[(time > 2e-6 + 5.2 * PERIOD) & (time < 2e-6 + 6.2 * PERIOD)] = 0.0
+    with pytest.raises(BenchError, match="periods"):
+        bench.duty_cycle(time, wave, VDD, 2e-6, 20)
+
+
+def test_duty_with_a_partial_swing_fails():
+    time = ngspice_grid(stop=3.4e-6)
+    wave = square(time, 50.0)
+    cycle = (time > 2e-6 + 7 * PERIOD) & (time < 2e-6 + 8 * PERIOD)
+    wave[cycle] = 0.2 + 0.6 * wave[cycle]
+    with pytest.raises(BenchError, match="rail to rail"):
+        bench.duty_cycle(time, wave, VDD, 2e-6, 20)
+
+
+def test_duty_with_a_glitch_fails():
+    time = ngspice_grid(stop=3.4e-6)
+    wave = square(time, 50.0)
+    # a dip through vdd/2 inside one high phase makes a rise a fraction of a period early
+    wave[(time > 2e-6 + 3.2 * PERIOD) & (time < 2e-6 + 3.25 * PERIOD)] = 0.0
+    with pytest.raises(BenchError, match="periods"):
+        bench.duty_cycle(time, wave, VDD, 2e-6, 20)
+
+
+@pytest.mark.parametrize("frequency", [8e6, 32e6])
+def test_duty_at_the_wrong_frequency_fails(frequency):
+    time = ngspice_grid(stop=3.4e-6)
+    with pytest.raises(BenchError):
+        bench.duty_cycle(time, square(time, 50.0, frequency=frequency), VDD, 2e-6, 20)
+
+
+def test_duty_with_too_few_cycles_fails():
+    time = ngspice_grid(stop=3.0e-6)
+    with pytest.raises(BenchError, match="rises"):
+        bench.duty_cycle(time, square(time, 50.0), VDD, 2e-6, 20)
+
+
+def test_duty_of_a_garbled_wave_fails():
+    time = ngspice_grid(stop=3.4e-6)
+    wave = square(time, 50.0)
+    wave[500] = np.nan
+    with pytest.raises(BenchError, match="non-finite"):
+        bench.duty_cycle(time, wave, VDD, 2e-6, 20)
+    with pytest.raises(BenchError, match="length"):
+        bench.duty_cycle(time, wave[:-1], VDD, 2e-6, 20)
+
+
+def duty_table(duties_pct):
+    time = ngspice_grid(stop=3.4e-6)
+    table = {"time": time}
+    for index, (amplitude, duty_pct) in enumerate(zip(bench.DUTY_AMPLITUDES_V, duties_pct)):
+        table[f"xin{index}"] = bench.DUTY_MEAN_V + amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+        table[f"clk{index}"] = square(time, duty_pct)
+    return table
+
+
+def test_measure_duty_pairs_each_amplitude_with_its_duty():
+    duties = [52.0, 51.0, 50.0, 49.0, 48.0, 47.0]
+    amplitudes, measured = bench.measure_duty(duty_table(duties), VDD)
+    assert amplitudes == pytest.approx(bench.DUTY_AMPLITUDES_V, rel=1e-3)
+    assert measured == pytest.approx(duties, abs=0.05)
+    # the other order, so that a reversed pairing shows
+    amplitudes, measured = bench.measure_duty(duty_table(duties[::-1]), VDD)
+    assert measured == pytest.approx(duties[::-1], abs=0.05)
+
+
+def test_measure_duty_without_a_column_fails():
+    table = duty_table([50.0] * len(bench.DUTY_AMPLITUDES_V))
+    del table["clk3"]
+    with pytest.raises(BenchError, match="clk3"):
+        bench.measure_duty(table, VDD)
+
+
+def test_duty_deck_drives_each_amplitude_and_writes_each_node():
+    deck = bench.duty_deck("header.spice", "cells.spice", 1.8, 27)
+    for index, amplitude in enumerate(bench.DUTY_AMPLITUDES_V):
+        assert f"vxin{index} source{index} 0 sin(0.45 {amplitude:g} 16000000)" in deck
+        assert f"xsquarer{index} xin{index} clk{index} vdd_sw{index} 0 squarer" in deck
+    written = [line for line in deck.splitlines() if line.startswith("wrdata")]
+    assert written == ["wrdata waves.txt " + " ".join(
+        f"xin{index} clk{index}" for index in range(len(bench.DUTY_AMPLITUDES_V)))]

@@ -171,7 +171,14 @@ def duty_data():
     short = data["duty_edges_{}mv"] != DUTY_EDGES
     if short.any():
         raise PlotError(f"squarer_sweep: {int(short.sum())} points lack some of their {DUTY_EDGES} edges")
-    return data["xin_peak_mv_{}mv"], data["duty_pct_{}mv"]
+    # the model's own squarer runs and the two amplitudes at which it reads them
+    folder = run_folder("model", "tt")
+    runs = read_columns(folder / "duty_amplitude.csv", ["xin_mv", "duty_pct"])
+    read = printed(folder / "command.log", ["model_amplitude_mv", "model_duty_pct", "model_release_mv",
+                                            "model_duty_release_pct"])
+    points = {"steady": (read["model_amplitude_mv"], read["model_duty_pct"]),
+              "release": (read["model_release_mv"], read["model_duty_release_pct"])}
+    return data["xin_peak_mv_{}mv"], data["duty_pct_{}mv"], runs["xin_mv"], runs["duty_pct"], points
 
 
 def rneg_data():
@@ -245,11 +252,17 @@ def plot_amplitude(pyplot, peaks):
     return save(fig, "amplitude_temperature.png")
 
 
-def plot_duty(pyplot, xin_mv, duty):
+def plot_duty(pyplot, xin_mv, duty, model_mv, model_duty, points):
     fig, axes = figure(pyplot, "Squarer duty cycle against XIN amplitude (tt, 1.8 V, 27 °C, extracted)",
                        "XIN peak (mV)", "duty cycle (%)")
-    axes.plot(xin_mv, duty, "o-")
+    axes.plot(xin_mv, duty, "o-", label="squarer sweep, qualifier's input cells")
+    axes.plot(model_mv, model_duty, "s", color="tab:purple", fillstyle="none", markersize=9,
+              label="model's squarer runs, 15 fF load")
+    for (name, (amplitude_mv, value)), colour in zip(points.items(), ("tab:green", "tab:orange")):
+        axes.plot([amplitude_mv], [value], "D", color=colour,
+                  label=f"model at its {name} amplitude, {amplitude_mv:.0f} mV: {value:.2f}%")
     limit_lines(axes, "squarer.duty_pct", "limit")
+    axes.legend(loc="lower right", fontsize=8)
     axes.set_ylim(40, 60)
     return save(fig, "duty_amplitude.png")
 
