@@ -16,20 +16,24 @@ $(COSIM): rtl/clock_qualifier.sv benches/clock_qualifier_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 
-# what CI runs
-test: build pytest signoff pending
+# what CI runs: pytest beside signoff, whose logs are printed when it ends, then the pending list
+test: build
+	$(MAKE) --no-print-directory -j 2 pytest signoff
+	@$(MAKE) --no-print-directory pending
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-# Every configuration runs at once, each with its own log, printed when all are done.
+# Every configuration runs at once, each with its own log, printed when all are done. The full-Q
+# restart is the longest single ngspice run, so the others yield it a core at a lower priority.
 signoff: build extracted
 	mkdir -p build/logs
 	status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    case $$name in restart) priority=0 ;; *) priority=10 ;; esac; \
+	    nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in build/logs/*.log; do echo "== $$log"; cat $$log; done; \
