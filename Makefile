@@ -16,10 +16,15 @@ $(COSIM): rtl/clock_qualifier.sv benches/clock_qualifier_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $^
 
-# what CI runs: pytest beside signoff, whose logs are printed when it ends, then the pending list
+# What CI runs: pytest beside signoff, whose logs are printed when it ends, then the pending
+# list. pytest goes to the background rather than through make -j, which would hand its job
+# server to every make below signoff.
 test: build
-	$(MAKE) --no-print-directory -j 2 pytest signoff
-	@$(MAKE) --no-print-directory pending
+	@status=0; \
+	$(MAKE) --no-print-directory pytest & tests=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$tests || status=1; \
+	[ $$status -eq 0 ] && $(MAKE) --no-print-directory pending
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests

@@ -83,6 +83,14 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def flow_environment(environment):
+    """The caller's environment without make's own variables. A make -j above this script
+    hands ORFS its job server, and ORFS then stopped at its floorplan with no rule for
+    2_1_floorplan.sdc."""
+    return {name: value for name, value in environment.items()
+            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve() / "orfs"
     shutil.rmtree(work, ignore_errors=True)
@@ -92,7 +100,8 @@ def main():
 
     start = time.monotonic()
     with open(work / "flow.log", "w") as log:
-        run = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        run = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT,
+                             env=flow_environment(os.environ))
     print(f"flow_minutes = {(time.monotonic() - start) / 60:.1f}")
     if run.returncode != 0:
         print(f"ORFS exited with {run.returncode}, see {work / 'flow.log'}", file=sys.stderr)

@@ -116,3 +116,9 @@ def test_route_violations_counted():
 def test_route_reports_that_fail(report, log):
     with pytest.raises(ValueError):
         run_flow.route_violations(report, log)
+
+
+def test_flow_runs_without_the_callers_make_flags():
+    environment = {"PATH": "/usr/bin", "FLOW_HOME": "/flow", "MAKEFLAGS": "-j2 --jobserver-auth=3,4",
+                   "MFLAGS": "-j2", "MAKELEVEL": "1", "MAKEOVERRIDES": ""}
+    assert run_flow.flow_environment(environment) == {"PATH": "/usr/bin", "FLOW_HOME": "/flow"}
