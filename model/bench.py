@@ -76,8 +76,8 @@ class BenchError(Exception):
 
 # fundamental
 
-def fundamental(time, values, frequency, start, periods, points_per_period=256):
-    """Complex amplitude of the component at frequency over whole periods from start."""
+def waveform(time, values):
+    """time and values as arrays, once they are whole: of one length, finite and in time order."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.size < 2 or values.shape != time.shape:
@@ -86,6 +86,12 @@ def fundamental(time, values, frequency, start, periods, points_per_period=256):
         raise BenchError("waveform holds a non-finite value")
     if np.any(np.diff(time) < 0):
         raise BenchError("time goes backwards")
+    return time, values
+
+
+def fundamental(time, values, frequency, start, periods, points_per_period=256):
+    """Complex amplitude of the component at frequency over whole periods from start."""
+    time, values = waveform(time, values)
     if not (math.isfinite(frequency) and frequency > 0):
         raise BenchError(f"frequency {frequency} is not positive")
     if isinstance(periods, (bool, np.bool_)) or int(periods) != periods or periods < 1:
@@ -161,14 +167,7 @@ def duty_cycle(time, values, vdd, start, periods, frequency=F_DRIVE_HZ):
 
     Each cycle must rise, fall once and rise again one period later, and swing below 10% and
     above 90% of vdd, or the wave is not a clock and no duty is read."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.size < 2 or values.shape != time.shape:
-        raise BenchError("waveform is empty or its time and values differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise BenchError("waveform holds a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise BenchError("time goes backwards")
+    time, values = waveform(time, values)
     if not vdd > 0:
         raise BenchError(f"vdd {vdd} is not positive")
 

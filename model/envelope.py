@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from model import curve
+
 BISECTION_COUNT = 60
 QUADRATURE_STEPS = 2000
 # the start-up bias budget
@@ -43,16 +45,8 @@ def solve(rneg_of_amplitude, rm_ohm, lm_h, a_start, t_stop, steps):
 
 def amplitude_at(t_s, time_s, amplitude_v):
     """A(t) by straight lines between the steps of a solution, inside it only."""
-    time_s = np.asarray(time_s, dtype=float)
-    amplitude_v = np.asarray(amplitude_v, dtype=float)
-    if time_s.ndim != 1 or time_s.size < 2 or amplitude_v.shape != time_s.shape:
-        raise ValueError("the envelope needs two or more steps, each with a time and an amplitude")
-    if np.any(np.diff(time_s) <= 0):
-        raise ValueError("the envelope's time does not rise")
-    if not time_s[0] <= t_s <= time_s[-1]:
-        raise ValueError(f"{t_s * 1e6:.1f} us lies outside the envelope, "
-                         f"{time_s[0] * 1e6:.1f} to {time_s[-1] * 1e6:.1f} us")
-    return float(np.interp(t_s, time_s, amplitude_v))
+    return curve.read(t_s, time_s, amplitude_v, "the envelope", "us", 1e6)
+
 
 def steady_amplitude(rneg_of_amplitude, rm_ohm, a_low, a_high, count=BISECTION_COUNT):
     """The root of Rneg(A) = Rm between a_low, where the envelope grows, and a_high,

@@ -57,7 +57,7 @@ def test_amplitude_outside_the_envelope_fails(t_s):
 
 
 def test_amplitude_of_a_garbled_envelope_fails():
-    with pytest.raises(ValueError, match="does not rise"):
+    with pytest.raises(ValueError, match="do not rise"):
         envelope.amplitude_at(1e-6, [0, 2e-6, 1e-6], [1, 2, 3])
     with pytest.raises(ValueError, match="two or more"):
         envelope.amplitude_at(1e-6, [0, 2e-6], [1, 2, 3])
