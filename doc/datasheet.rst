@@ -184,6 +184,13 @@ Sources and runs.
      - at most 250 at tt
      - extracted
      - top
+   * - xout trough at each corner's supply (mV)
+     - 240.3 (ss_cold)
+     - 310.5
+     - 374.8 (ff_hot)
+     - at least 150 (project)
+     - extracted
+     - top
    * - xout trough at 1.62 V (mV)
      - 215.0 (ff_hot)
      - 231.0
@@ -289,6 +296,13 @@ Sources and runs.
      - at most 45 (project)
      - extracted
      - squarer
+   * - Squarer full swing at 100 mV peak, 20 cycles, each corner and 30 mismatch samples a corner
+     -
+     - every run
+     -
+     - every run (project)
+     - extracted
+     - squarer
    * - Ready trip on a slow ramp, XIN peak (mV)
      - 194.4 (ss_cold)
      - 199.4
@@ -366,6 +380,20 @@ Sources and runs.
      - at most -145 (stretch)
      - model, estimate
      - model
+   * - Squarer duty at the model's steady amplitude (%)
+     - 48.62 (ss_cold)
+     - 49.95
+     - 50.16 (ff_hot)
+     - 45 to 55 (project)
+     - model
+     - model
+   * - Squarer duty at the model's amplitude when clk_out is released (%)
+     - 48.81 (ss_cold)
+     - 49.99
+     - 50.27 (ff_hot)
+     - 45 to 55 (project)
+     - model
+     - model
    * - Qualifier bench errors, Icarus and Verilator / unknowns after reset
      -
      - 0 / 0
@@ -412,10 +440,19 @@ The model's restart figure is its bias settling plus the growth from 100 to 200 
 out the few microseconds that the ready comparator's detector takes, and the transistor figure
 is the restart bench's time from en to the first rise of ready.
 
-The model predicts the restart case in 10.9 ms (its Rneg table and the envelope
-integral), against 1559 s for the transistor restart run, a ratio of about 143,000. Both are
-wall times measured in the same CI run, so both carry that run's load. Building the model
-takes longer: its 40 sampling runs and fits took 114 s at tt in that run.
+The model predicts the restart case in 17.6 ms (its Rneg table and the envelope
+integral), against 1342 s for the transistor restart run, a ratio of about 76,000. Both are
+wall times measured in the same CI run, so both carry that run's load, and the restart ran at
+a higher priority than the model bench. Building the model takes longer: its 40 sampling runs
+and fits took 170 s at tt in that run.
+
+The model also composes the duty cycle. Six runs of the extracted squarer, driven as on the
+squarer bench from 100 to 600 mV of XIN but loaded by 15 fF (the qualifier's three input pins
+in the kit's Liberty, and the bench's wire estimate), give the duty against amplitude at each
+corner. The model reads it by straight lines at its steady amplitude and at its amplitude when
+clk_out is released, 2050 cycles after the ready trip (267 mV at tt, 242 mV at ss_cold and
+291 mV at ff_hot). The two readings differ by at most 0.2%, because the squarer's self-bias
+pulls the duty back toward 50% at any amplitude.
 
 Curves
 ------
@@ -423,7 +460,7 @@ Curves
 The curves are drawn by ``doc/plots/datasheet.py`` from the runs of ``make datasheet``
 (``sweeps/datasheet.toml`` and the model bench, all at tt), which ran from 21:50 to 22:19 UTC on
 2026-12-24 outside CI. Its model step stopped on a folder that held copied files and was run
-again by hand with the target's own command line. The amplifier, regulator, squarer and
+again with the target's own command line. The amplifier, regulator, squarer and
 powerdown are extracted in every one of them, and the ready comparator is a schematic where the
 deck includes it. The model bench of that run predated the Rneg table of the CI run, and its
 bias settling, growth and time to clock are the same as in the CI run.
@@ -443,8 +480,13 @@ released 2048 cycles later, at 1.124 ms.
 .. image:: plots/duty_amplitude.png
    :width: 80%
 
-The squarer's duty cycle (squarer alone, tt) goes from 50.25% at 99 mV of XIN peak to 49.87% at
-596 mV.
+The squarer's duty cycle at tt goes from 50.25% at 99 mV of XIN peak to 49.87% at 596 mV on
+the squarer sweep, which loads the squarer with the qualifier's input cells. The squares are the
+model's own six squarer runs, with 15 fF in place of those cells, which read within 0.03% of the
+sweep. The model reads them at its steady amplitude and at the amplitude when clk_out is
+released. This plot was redrawn on 2026-12-25 outside CI, with ``datasheet.py --only duty``, from
+a run of the squarer sweep (01:34 UTC) and a ``signoff sim`` of the model bench at tt (01:30 UTC),
+each with the target's configuration and corner.
 
 .. image:: plots/rneg_current.png
    :width: 80%
@@ -509,5 +551,5 @@ A figure's source is one of these:
   OpenROAD flow on sky130hd.
 
 Every figure in the tables, unless its row says otherwise, comes from the clean-clone CI run
-of 2026-12-24, 23:20 to 23:47 UTC (``.ci/run`` on commit 1241438, exit 0, SIGNOFF PASS
+of 2026-12-25, 02:20 to 02:45 UTC (``.ci/run`` on commit 1ad834c, exit 0, SIGNOFF PASS
 on every configuration in ``signoff/``). The curves name their own runs.

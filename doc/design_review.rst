@@ -98,12 +98,14 @@ Second reading
      - At ff, 85 C and 1.62 V a PTAT amplitude near 550 mV leaves no headroom for a loosely held
        xout mean, and no run sits at that crossing.
      - medium
-     - Held. The amplitude is PTAT. The crossing run of the top bench at ff, 85 C, 1.62 V gave
-       528 mV on xin and an xout trough of 66 mV, below the plan's 0.15 V. At ff_hot the trough
-       was first 69 mV as well, because the precharge switches fed xin below vss and railed the
-       servo; smaller switches moved it to 194 mV. A temperature-flat amplitude law is not built.
-     - Still open: project row xout_trough (top bench at 1.62 V at every corner, at least
-       150 mV), listed in the pending list with its 65.9 mV at ff_hot.
+     - Held at first. The amplitude was PTAT. The crossing run of the top bench at ff, 85 C,
+       1.62 V gave 528 mV on xin and an xout trough of 66 mV, below the plan's 0.15 V. At ff_hot
+       the trough was first 69 mV as well, because the precharge switches fed xin below vss and
+       railed the servo; smaller switches moved it to 194 mV. The new regulator of the first
+       cut's review (case 1) made the amplitude flat over temperature.
+     - Project rows xout_trough (top bench at every corner's own supply, 1.62 V at ss_cold) and
+       xout_trough_low_supply (tt and ff_hot at 1.62 V, in signoff/low_supply.toml), at least
+       150 mV.
    * - 2
      - After a short power-down the full-Q crystal still rings near 100 mV, and the precharge step
        on xin can make the detector assert ready before the amplitude is real.
@@ -158,9 +160,10 @@ names each run).
        vref) is weighed against a replica with its gate at vss and six times the detector's
        current, so the set point is about vref over the divider ratio. A gain stage of about 7
        drives a weak-inversion pair whose tail sets the largest current.
-     - top bench at every corner and at 1.62 V (rows amplitude, xout_trough, xin_floor,
-       xin_floor_low_supply, xout_crest, xout_crest_low_supply); regulator_law bench with 20
-       mismatch samples (regulator_setpoint, regulator_setpoint_mismatch); crossings table.
+     - top bench at every corner (rows amplitude, xout_trough, xin_floor, xout_crest) and at
+       1.62 V at tt and ff_hot (xout_trough_low_supply, xin_floor_low_supply,
+       xout_crest_low_supply); regulator_law bench with 20 mismatch samples (regulator_setpoint,
+       regulator_setpoint_mismatch); crossings table.
    * - 2
      - The squarer's current moved 50 times over the corners.
      - medium

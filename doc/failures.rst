@@ -201,3 +201,23 @@ CI: over its 30 minutes
     runs took 27 minutes (23:20 UTC) and 31 minutes (23:57 UTC). The restart itself, one ngspice
     run, took 26 and 29 minutes of that under CI's load, so it now sets the CI time, and a
     slower run of it still misses the aim.
+
+    In the 23:57 run the lemxtalclock configuration itself ended only 1.5 minutes before the
+    restart. Its three top runs at 1.62 V, project rows after every locked row, started 18
+    minutes in and ran 10 minutes, and its ss_cold run at 1.62 V repeated the ss_cold corner,
+    which is at 1.62 V already. Up to twelve runs shared the eight cores, so the single restart
+    run got less than a core. Those rows now run at tt and ff_hot in signoff/low_supply.toml,
+    which CI starts at once, xout_trough holds at every corner's own supply, the other
+    configurations run at nice 10 so that the restart keeps a core, and pytest runs beside
+    signoff. The clean-clone run of 01:49 UTC on 2026-12-25 took 26.4 minutes, the restart
+    23.8 of them, but its flow failed (next entry). With that mended, the run of 02:20 UTC
+    passed in 25.0 minutes. The restart's ngspice run took 22.4 of them, and lemxtalclock ended
+    last, 25 minutes in.
+
+Flow: stopped under make -j
+    In the clean-clone CI run of 01:49 UTC on 2026-12-25, ORFS stopped at once with no rule for
+    2_1_floorplan.sdc, so logic_slack and logic_routing gave no value. make test had run
+    pytest and signoff through make -j 2, and run_flow.py passed make's job server on to ORFS.
+    With MAKEFLAGS=-j2 in its environment the old script stops the same way. run_flow.py now
+    drops make's own variables before it calls ORFS (a known-answer test holds this), and make
+    test starts pytest in the background, so no make below signoff sees -j.

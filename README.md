@@ -3,7 +3,7 @@
 lemxtalclock is a 16 MHz Pierce crystal-oscillator hard macro for a microcontroller on SKY130.
 A single NMOS sustains the crystal, a Vittoz-style regulator trims its current so that the
 amplitude settles between 386 and 412 mV at every corner (top bench, drawn blocks extracted,
-CI run of 23:20 UTC below),
+CI run below),
 a self-biased inverter squares the XIN sine,
 and a SystemVerilog qualifier releases the clock only after the amplitude has been good for a programmed number of cycles. It
 runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA.
@@ -27,10 +27,11 @@ runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA
 
 The amplitude is set by a peak detector on a divider of xin weighed against a vref replica,
 with a gain stage ahead of a weak-inversion law, so it is flat over temperature. The figures
-below come from the clean-clone CI run of 2026-12-24 on commit 1241438 (`.ci/run`, 23:20 to
-23:47 UTC, exit 0, SIGNOFF PASS for every configuration: `lemxtalclock`, `restart`, `vref_late`,
-and the amplifier, regulator, squarer and powerdown), read from their `spec/values.csv` and
-bench logs. In that run the amplifier,
+below come from the clean-clone CI run of 2026-12-25 on commit 1ad834c (`.ci/run`, 02:20 to
+02:45 UTC, exit 0, SIGNOFF PASS for every configuration: `lemxtalclock`, `restart`, `vref_late`,
+`low_supply`, and the amplifier, regulator, squarer and powerdown), read from their
+`spec/values.csv` and bench logs. Every figure that the 2026-12-24 run of 23:57 UTC also made
+is the same in both, apart from wall times. In that run the amplifier,
 regulator, squarer and powerdown are simulated from their extracted layouts (capacitance
 only). The ready comparator and the qualifier's standard cells have no layout, so signoff
 labels most of these runs "schematic". Lines marked otherwise name their own run. The
@@ -47,12 +48,13 @@ crossings are in `doc/crossings.rst`.
 | envelope ripple over the last 20 us | at most 5% | 0.0017 | 0.0025 | 0.0011 | top |
 | envelope overshoot after the kick (project) | at most 10% | 0.0012 | 0.0015 | 0.0007 | top |
 | running supply current | at most 250 uA at tt | 159.2 | | | top |
-| xout trough at 1.62 V (project) | at least 150 mV | 231.0 | 240.3 | 215.0 | top |
-| lowest xin, corner supply / 1.62 V (project) | at least -300 mV | -84.2 / -81.6 | -8.8 / -8.8 | -155.3 / -153.3 | top |
-| xout crest below vdd, corner supply / 1.62 V (project) | at least 250 mV | 581.9 / 483.3 | 493.1 / 493.1 | 668.6 / 467.4 | top |
+| xout trough, corner supply / 1.62 V (project) | at least 150 mV | 310.5 / 231.0 | 240.3 | 374.8 / 215.0 | top |
+| lowest xin, corner supply / 1.62 V (project) | at least -300 mV | -84.2 / -81.6 | -8.8 | -155.3 / -153.3 | top |
+| xout crest below vdd, corner supply / 1.62 V (project) | at least 250 mV | 581.9 / 483.3 | 493.1 | 668.6 / 467.4 | top |
 | duty cycle at 300 mV | 45 to 55% | 49.94 | 48.63 | 50.25 | squarer |
 | duty cycle over 30 mismatch samples | 45 to 55% | 49.18 to 51.30 | 47.29 to 50.31 | 49.48 to 51.45 | squarer |
 | squarer current (project) | at most 45 uA | 5.35 | 1.88 | 29.11 | squarer |
+| squarer full swing at 100 mV, 20 cycles, corner / 30 mismatch samples (project) | every cycle | yes / 30 of 30 | yes / 30 of 30 | yes / 30 of 30 | squarer |
 | regulator law set point (project) | 360 to 440 mV | 404.7 | 406.3 | 410.6 | regulator_law |
 | law set point over 20 mismatch samples (project) | 360 to 440 mV | 390.5 to 416.1 | 392.5 to 417.9 | 395.9 to 422.0 | regulator_law |
 | xout mean at start-up bias (project) | 700 to 900 mV | 800.3 | 720.4 | 880.3 | servo |
@@ -70,12 +72,16 @@ crossings are in `doc/crossings.rst`.
 | enable to qualified clock from 1 mV, full Q, count 2048 (model) | at most 3 ms | 1.124 | 1.408 | 0.987 | model |
 | model against transistor XIN amplitude at Q = 1,000 (model) | at most 10% | 0.30 | 0.40 | 2.50 | model |
 | phase-noise floor at 1 MHz, a .noise estimate (model, stretch) | at most -145 dBc/Hz | -133.8 | | | model |
+| squarer duty at the model's steady amplitude / when clk_out is released (model, project) | 45 to 55% | 49.95 / 49.99 | 48.62 / 48.81 | 50.16 / 50.27 | model |
 
-Blank cells were not run. The phase-noise row is a stretch row, printed and gating nothing, and
+Blank cells were not run. ss_cold runs at 1.62 V, so its corner run is its low-supply run. The
+phase-noise row is a stretch row, printed and gating nothing, and
 it misses by about 11 dB, mostly from the squarer's sampled wideband noise. The model samples
 the extracted amplifier and regulator, fits its negative resistance and current with ffx, and
-solves the crystal's envelope (`model/`, `benches/model.py`). Each corner's model bench took
-about 3.2 minutes in that run. The datasheet, `doc/datasheet.rst`, gives every figure with its
+solves the crystal's envelope (`model/`, `benches/model.py`). It reads the squarer's duty from
+six runs of the extracted squarer between 100 and 600 mV of XIN, at its steady amplitude and
+at the amplitude when clk_out is released (267 mV at tt). Each corner's model bench took 4.4
+to 4.6 minutes in that run, by its folder's time stamps. The datasheet, `doc/datasheet.rst`, gives every figure with its
 source and run, the ports and their rules, the operating conditions, the in-rush and power-down
 currents, and the main curves.
 
@@ -88,8 +94,9 @@ drawn short (powerdown configuration), and the qualifier's count compared one sh
 
 Each drawn block has its own configuration in `signoff/` (SIGNOFF PASS in the same CI run,
 zero DRC errors in KLayout and Magic and an LVS match in netgen), and its layout is drawn by
-`layout/draw.py`. The two longest runs of the core, the full-Q restart and the late vref, have
-configurations of their own too, so that CI starts them at once beside `lemxtalclock`. Areas from that run: amplifier 4197 um2, regulator 20414 um2, squarer 1275 um2,
+`layout/draw.py`. The longest runs of the core, the full-Q restart, the late vref and the top
+bench at 1.62 V, have configurations of their own too (`restart`, `vref_late`, `low_supply`),
+so that CI starts them at once beside `lemxtalclock`. Areas from that run: amplifier 4197 um2, regulator 20414 um2, squarer 1275 um2,
 powerdown 12157 um2.
 
 | amplifier | regulator | squarer | powerdown |
@@ -152,9 +159,10 @@ sweeps and plots of the datasheet's curves (about 25 minutes, two runs at a time
 first four inside `signoff run`.
 
 CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and the Debian
-packages it needs, then runs `make test`. The last two clean-clone CI runs took 27 and 31 minutes
-on eight cores, against the specification's aim of 30 minutes. The full-Q restart, a single
-ngspice run of 26 to 29 minutes under CI's load, sets that time.
+packages it needs, then runs `make test`, which starts pytest beside `signoff run` on every
+configuration. The other configurations run at nice 10, so that the full-Q restart, the longest
+single ngspice run (22.4 minutes in the run above), keeps a core. That run took 25.0 minutes
+on eight cores, against the specification's aim of 30 minutes.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation
 libraries, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in
@@ -171,7 +179,7 @@ against the specification's limits.
 | rtl | `clock_qualifier.sv` |
 | benches | ngspice decks, the bench crystal, the co-simulation wrapper, the top bench's measurement script, and the qualifier's bench in `logic/` |
 | flow | the ORFS configuration and script for the qualifier |
-| signoff | `lemxtalclock.toml`, `restart.toml` and `vref_late.toml` with the core's cells shared in `include/core.toml`, one configuration a drawn block, the specification's limits, and `pending` |
+| signoff | `lemxtalclock.toml`, `restart.toml`, `vref_late.toml` and `low_supply.toml` with the core's cells shared in `include/core.toml`, one configuration a drawn block, the specification's limits, and `pending` |
 | sweeps | the crossings and datasheet configurations, run outside CI |
 | model | the model: sample files, ffx fit, active learning, envelope, and the bench's simulation side |
 | doc | the datasheet, design review, design failures, crossings, and the plots with their script |
