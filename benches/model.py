@@ -216,11 +216,9 @@ def main():
                  ["xin_mv"], envelope_amplitude * 1e3)
 
     # Duty, read from the squarer runs at the steady amplitude and at the amplitude when the
-    # qualifier releases clk_out, the synchroniser and the count after the ready trip.
-    duty_amplitudes, duties = bench.measure_duty(
-        squarer_duty.table([name for index in range(len(bench.DUTY_AMPLITUDES_V))
-                            for name in (f"xin{index}", f"clk{index}")]), vdd)
-    release_s = growth_s + (SYNC_CYCLES + COUNT_CYCLES) / FS_HZ
+    # qualifier releases clk_out. The envelope's time starts after the bias settling.
+    duty_amplitudes, duties = bench.measure_duty(squarer_duty.table(bench.duty_columns()), vdd)
+    release_s = time_to_clock_s - settle_s
     release_v = envelope.amplitude_at(release_s, envelope_time, envelope_amplitude)
     samples.save(folder / "duty_amplitude.csv", ["xin_mv"], duty_amplitudes * 1e3,
                  ["duty_pct"], duties)

@@ -142,14 +142,10 @@ def crossing_frequency(time, values, start):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     inside = time >= start
-    t = time[inside]
-    x = values[inside] - values[inside].mean()
-    rising = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
-    if rising.size < 3:
+    rises = crossings(time[inside], values[inside], values[inside].mean(), rising=True)
+    if rises.size < 3:
         raise BenchError("fewer than three rising crossings")
-    crossings = t[rising] - x[rising] * (t[rising + 1] - t[rising]) / (x[rising + 1] - x[rising])
-    return (crossings.size - 1) / (crossings[-1] - crossings[0])
-
+    return (rises.size - 1) / (rises[-1] - rises[0])
 
 
 def crossings(time, values, level, rising):
@@ -194,6 +190,7 @@ def duty_cycle(time, values, vdd, start, periods, frequency=F_DRIVE_HZ):
                              f"{cycle.max():.3g} V, not rail to rail")
         high += inside[0] - first
     return 100 * high / (rises[-1] - rises[0])
+
 
 # ngspice output
 
@@ -586,11 +583,14 @@ def measure_startup(table):
     return time[last] + fraction * (time[last + 1] - time[last]) - STARTUP_EN_S
 
 
+def duty_columns():
+    """The XIN and clk columns of the duty run, a pair for each amplitude."""
+    return [f"{name}{index}" for index in range(len(DUTY_AMPLITUDES_V)) for name in ("xin", "clk")]
+
 
 def duty_deck(header, netlist, vdd, temp):
     """The squarer at each amplitude of DUTY_AMPLITUDES_V, side by side in one run."""
     circuit = []
-    names = []
     for index, amplitude in enumerate(DUTY_AMPLITUDES_V):
         circuit += [f"* {amplitude * 1e3:g} mV peak",
                     f"vswitch{index} switch{index} 0 pwl(0 0 100n {vdd:.6g})",
@@ -601,7 +601,7 @@ def duty_deck(header, netlist, vdd, temp):
                     f"cxin{index} xin{index} 0 23p",
                     f"xsquarer{index} xin{index} clk{index} vdd_sw{index} 0 squarer",
                     f"cclk{index} clk{index} 0 {DUTY_CLK_LOAD}"]
-        names += [f"xin{index}", f"clk{index}"]
+    names = duty_columns()
     saved = " ".join(f"v({name})" for name in names)
     named = "\n".join(f"let {name} = v({name})" for name in names)
     return f"""* lemxtalclock model duty: the squarer at {len(DUTY_AMPLITUDES_V)} XIN amplitudes, each as the squarer bench drives it
@@ -627,8 +627,7 @@ wrdata waves.txt {" ".join(names)}
 def measure_duty(table, vdd):
     """XIN amplitude at the fundamental and clk duty, for each squarer of the duty run, over the
     same 20 cycles."""
-    names = ["time"] + [f"{name}{index}" for index in range(len(DUTY_AMPLITUDES_V))
-                        for name in ("xin", "clk")]
+    names = ["time"] + duty_columns()
     missing = [name for name in names if name not in table]
     if missing:
         raise BenchError("the duty run wrote no " + ", ".join(missing))
@@ -640,6 +639,7 @@ def measure_duty(table, vdd):
                                           DUTY_PERIODS)))
         duties.append(duty_cycle(time, table[f"clk{index}"], vdd, DUTY_START_S, DUTY_PERIODS))
     return np.array(amplitudes), np.array(duties)
+
 
 def core_noise_deck(root, header, netlist, vdd, temp, sweep=None):
     """Noise at xin at 1 MHz from the carrier, core enabled, full-Q crystal on the pins. A sweep
