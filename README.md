@@ -180,7 +180,7 @@ against the specification's limits.
 | rtl | `clock_qualifier.sv` |
 | benches | ngspice decks, the bench crystal, the co-simulation wrapper, the top bench's measurement script, and the qualifier's bench in `logic/` |
 | flow | the ORFS configuration and script for the qualifier |
-| signoff | `lemxtalclock.toml`, `restart.toml`, `vref_late.toml` and `low_supply.toml` with the core's cells shared in `include/core.toml`, one configuration a drawn block, the specification's limits, and `pending` |
+| signoff | `lemxtalclock.toml`, `restart.toml`, `vref_late.toml` and `low_supply.toml` with the core's cells, benches and a copy of the locked corners shared in `include/`, one configuration a drawn block, the specification's limits, and `pending` |
 | sweeps | the crossings and datasheet configurations, run outside CI |
 | model | the model: sample files, ffx fit, active learning, envelope, and the bench's simulation side |
 | doc | the datasheet, design review, design failures, crossings, and the plots with their script |
