@@ -451,7 +451,7 @@ squarer bench from 100 to 600 mV of XIN but loaded by 15 fF (the qualifier's thr
 in the kit's Liberty, and the bench's wire estimate), give the duty against amplitude at each
 corner. The model reads it by straight lines at its steady amplitude and at its amplitude when
 clk_out is released, 2050 cycles after the ready trip (267 mV at tt, 242 mV at ss_cold and
-291 mV at ff_hot). The two readings differ by at most 0.2%, because the squarer's self-bias
+291 mV at ff_hot in the CI run). The two readings differ by at most 0.2%, because the squarer's self-bias
 pulls the duty back toward 50% at any amplitude.
 
 Curves

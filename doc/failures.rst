@@ -212,7 +212,7 @@ CI: over its 30 minutes
     signoff. The clean-clone run of 01:49 UTC on 2026-12-25 took 26.4 minutes, the restart
     23.8 of them, but its flow failed (next entry). With that mended, the run of 02:20 UTC
     passed in 25.0 minutes. The restart's ngspice run took 22.4 of them, and lemxtalclock ended
-    last, 25 minutes in. The run of 02:49 UTC took 25.6 minutes.
+    last, 25 minutes in. The runs of 02:49 and 03:25 UTC took 25.6 and 24.9 minutes.
 
 Flow: stopped under make -j
     In the clean-clone CI run of 01:49 UTC on 2026-12-25, ORFS stopped at once with no rule for

@@ -162,8 +162,9 @@ CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and
 packages it needs, then runs `make test`, which starts pytest beside `signoff run` on every
 configuration. The other configurations run at nice 10, so that the full-Q restart, the longest
 single ngspice run (22.4 minutes in the run above), keeps a core. That run took 25.0 minutes
-on eight cores, against the specification's aim of 30 minutes, and the last one (02:49 UTC, on
-commit f266514, exit 0, SIGNOFF PASS on every configuration, the same figures) took 25.6.
+on eight cores, against the specification's aim of 30 minutes, and the runs of 02:49 UTC (commit
+f266514) and 03:25 UTC (commit a4abd33), each exit 0 with SIGNOFF PASS on every configuration and
+the same figures, took 25.6 and 24.9.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation
 libraries, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in
