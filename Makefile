@@ -4,7 +4,7 @@ COSIM := build/clock_qualifier_cosim.vvp
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build test pytest signoff pending restart layout extracted crossings clean
+.PHONY: all build test pytest signoff pending restart layout extracted crossings vref-window clean
 
 # main job: the whole core at typical
 all: build extracted
@@ -83,6 +83,26 @@ extracted: layout
 	    python3 layout/merge_fingers.py build/extracted/$$block.spice \
 	        build/extracted/$${block}_merged.spice || exit 1; \
 	done
+
+# The ready trip at every corner and the top bench at tt with vref at both ends of its window, 190
+# and 210 mV, about 20 minutes; figures in build/vref_window. Each deck is its bench with only
+# the vref source changed.
+vref-window: build extracted
+	mkdir -p build/vref_window/logs
+	for end in low:0.19 high:0.21; do \
+	    name=$${end%%:*}; level=$${end#*:}; \
+	    sed 's/^vreference reference 0 0\.2$$/vreference reference 0 '$$level'/' benches/ready_trip.sp \
+	        > build/vref_window/ready_trip_$$name.sp; \
+	    sed 's/^vref_source vref_source 0 0\.2$$/vref_source vref_source 0 '$$level'/' benches/top.sp \
+	        > build/vref_window/top_$$name.sp; \
+	    grep -q "^vreference reference 0 $$level$$" build/vref_window/ready_trip_$$name.sp || exit 1; \
+	    grep -q "^vref_source vref_source 0 $$level$$" build/vref_window/top_$$name.sp || exit 1; \
+	done
+	printf '%s\n' "top_low tt" "top_high tt" "ready_trip_low tt" "ready_trip_high tt" \
+	    "ready_trip_low ss_cold" "ready_trip_high ss_cold" "ready_trip_low ff_hot" "ready_trip_high ff_hot" | \
+	    xargs -P 3 -L 1 sh -c 'signoff sim sweeps/vref_window.toml $$0 --corner $$1 --samples 0 -j 1 \
+	        --out build/vref_window/$$0_$$1 > build/vref_window/logs/$$0_$$1.log 2>&1 || \
+	        echo "$$0 $$1 failed, see build/vref_window/logs/$$0_$$1.log"'
 
 # Full-Q restart from 100 mV at tt alone, about 20 minutes; signoff run holds it in CI too.
 restart: build

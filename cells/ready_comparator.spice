@@ -43,7 +43,9 @@ cw_vpk vpk vss 5f
 * threshold tap: the replica gate sits at 0.265 vref, so the comparator weighs
 * the detector against 0.735 vref (0.11 uA from the vref pin)
 xrtop vref floor vss sky130_fd_pr__res_high_po w=0.35 l=1470
-xrbot floor vss vss sky130_fd_pr__res_high_po w=0.35 l=530
+xrbot floor tapfoot vss sky130_fd_pr__res_high_po w=0.35 l=530
+* Opens with vdd_sw, so the tap draws nothing from vref in sleep. Its 1 kOhm moves the tap by 0.05%.
+xntap tapfoot vdd_sw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica, body tied to its source in its own well
 * three units against the detector's one: 3x its current density. With the pfet's

@@ -91,8 +91,11 @@ def flow_environment(environment):
             if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve() / "orfs"
+RESULTS = Path("results/sky130hd/clock_qualifier/base")
+
+
+def run_orfs(work):
+    """The stock flow to finish in a fresh work folder; returns its exit code."""
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
@@ -105,6 +108,12 @@ def main():
     print(f"flow_minutes = {(time.monotonic() - start) / 60:.1f}")
     if run.returncode != 0:
         print(f"ORFS exited with {run.returncode}, see {work / 'flow.log'}", file=sys.stderr)
+    return run.returncode
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve() / "orfs"
+    if run_orfs(work) != 0:
         return 1
 
     try:

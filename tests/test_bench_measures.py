@@ -173,17 +173,43 @@ def test_startup_never_settling_reads_late(tmp_path):
 
 # powerdown
 
-def powerdown_deck(load_ohm):
+def powerdown_deck(run_a=100e-6, sleep_a=0.3e-6, vref_ohm=100e6, fall=10e-6, vref_far="0"):
+    """A load that draws run_a while en is high and sleep_a after it falls at `fall`."""
     return ("powerdown measurement check\n"
             f"vsupply vdd 0 {VDD}\n"
-            f"rload vdd 0 {load_ohm}\n"
+            f"ven en 0 pwl(0 0 100n 0 101n {VDD} {fall:g} {VDD} {fall + 1e-9:g} 0)\n"
+            f"bload vdd 0 i=v(en) > {VDD / 2} ? {run_a} : {sleep_a}\n"
+            f"vref_source vref_source 0 0.2\nrvref vref_source {vref_far} {vref_ohm}\n"
             "vclk clk_raw 0 0\nvready ready 0 0\nvxin xin 0 0\nvxout xout 0 0\n"
             + control_block("powerdown.sp") + ".end\n")
 
 
 def test_powerdown_current_known(tmp_path):
-    figures = run_clean(tmp_path, powerdown_deck(6e6))
-    assert figures["ipd_ua"] == pytest.approx(0.3, rel=1e-4)
+    figures = run_clean(tmp_path, powerdown_deck())
+    assert figures["ipd_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["run_ua"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["vref_sleep_na"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["en_fall_us"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_powerdown_reads_after_en_falls(tmp_path):
+    # The sleep current is taken late; swapping the two levels swaps the figures.
+    figures = run_clean(tmp_path, powerdown_deck(run_a=0.3e-6, sleep_a=100e-6, vref_ohm=50e6))
+    assert figures["ipd_ua"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["run_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["vref_sleep_na"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_powerdown_vref_current_either_way(tmp_path):
+    # vref driven above its source sends current into the pin's source.
+    deck = powerdown_deck(vref_ohm=500e6, vref_far="push")
+    figures = run_clean(tmp_path, deck.replace(".control", "vpush push 0 1.2\n.control", 1))
+    assert figures["vref_sleep_na"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_powerdown_en_that_never_falls_is_an_error(tmp_path):
+    figures, errors = run_deck(tmp_path, powerdown_deck(fall=50e-6))
+    assert errors
 
 
 def test_powerdown_missing_node_is_an_error(tmp_path):
