@@ -10,7 +10,7 @@ vref_source vref_source 0 0.2
 rref vref_source vref 10k
 
 * core with its loads
-xcore xin xout en vref clk_raw ready vdd 0 amplifier_ground xtal_core
+xcore xin xout en vref clk_raw ready arm vdd_logic clk_out clk_ok vdd 0 amplifier_ground xtal_core
 vamplifier amplifier_ground 0 0
 cclk clk_raw 0 10f
 cready ready 0 10f

@@ -17,7 +17,7 @@ vamplifier amplifier_ground 0 0
 xregulator xin vref vbp_regulator vdd vdd_sw 0 regulator
 xsquarer xin clk_raw vdd_sw 0 squarer
 xcomparator xin vref arm ready vdd_sw 0 ready_comparator
-xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
+xpowerdown en xin xout vb vbp vdd_sw vdd_logic clk_raw ready arm clk_out clk_ok vdd 0 powerdown
 cw_xin xin 0 50f
 cw_xout xout 0 50f
 cw_vdd_sw vdd_sw 0 50f

@@ -11,7 +11,7 @@ rref vref_source vref 10k
 
 * core with its loads
 .include $ROOT/benches/crystal.spice
-xcore xin xout en vref clk_raw ready vdd 0 0 xtal_core
+xcore xin xout en vref clk_raw ready arm vdd_logic clk_out clk_ok vdd 0 0 xtal_core
 cclk clk_raw 0 10f
 cready ready 0 10f
 xcrystal xin xout crystal q=50000

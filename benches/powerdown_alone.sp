@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 ven en_source 0 pwl(0 0 2u 0 2.001u {vdd})
 ren en_source en 1k
 
-xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
+xpowerdown en xin xout vb vbp vdd_sw vdd_logic clk_raw ready arm clk_out clk_ok vdd 0 powerdown
 
 * loads
 cload_in xin 0 22p
@@ -19,8 +19,13 @@ rsw vdd_sw 0 30k
 csw vdd_sw 0 2p
 cclk clk_raw 0 10f
 cready ready 0 10f
-* the comparator's two 0.42/0.15 arm gates
-carm arm 0 3f
+* the comparator's two 0.42/0.15 arm gates and the qualifier's clear
+carm arm 0 5f
+* the qualifier on its header, about 5 uA while clocked, and the routes of its outputs
+rlogic vdd_logic 0 360k
+clogic vdd_logic 0 1p
+cclk_out clk_out 0 10f
+cclk_ok clk_ok 0 10f
 
 .control
 set num_threads=1

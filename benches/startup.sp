@@ -15,7 +15,7 @@ cref vref 0 1p
 xamplifier xin xout vb vbp vdd vdd_sw amp_vss amplifier
 vamp amp_vss 0 0
 xregulator xin vref vbp vdd vdd_sw 0 regulator
-xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
+xpowerdown en xin xout vb vbp vdd_sw vdd_logic clk_raw ready arm clk_out clk_ok vdd 0 powerdown
 cclk clk_raw 0 5f
 cready ready 0 5f
 

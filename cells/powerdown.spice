@@ -1,6 +1,6 @@
-* lemxtalclock power-down switches, enable precharge and ready arming
+* lemxtalclock power-down switches, enable precharge, ready arming and the logic's header
 
-.subckt powerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd vss
+.subckt powerdown en xin xout vb vbp vdd_sw vdd_logic clk_raw ready arm clk_out clk_ok vdd vss
 
 * enable buffers
 * L 0.25 trims the leakage of the always-on gates at ff_hot
@@ -9,63 +9,79 @@ xm1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.5
 xp2 enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* switched supply
+* switched supplies
 * 60 um drops about 10 mV at the 60 uA of squarer, comparator and servo reference
 xp3 vdd_sw enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.44 pd=68 ps=81.6
+* The qualifier's cells leak about 0.5 uA at the fast corner, ten times this block's share of
+* the sleep budget, so they get their own header. 200/0.35 leaks pA at ff_hot, and passes the average current
+* with a drop of a few mV, and a 2 mA clock-edge peak with under 0.1 V at ss_cold.
+xp15 vdd_logic enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=225.8 ps=248.4
 
 * off-state clamps
 xp4 vbp enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* xin swings below vss at ff_hot, where any nfet on it conducts with its gate at vss, so this
-* clamp is minimal
+* minimal, since xin swings below vss at ff_hot
 xm3 xin enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm4 xout enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 vb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6 clk_raw enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7 ready enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* qualifier outputs, low while its supply is off
+xm20 clk_out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm21 clk_ok enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge delay
-* 1 MOhm and 3 pF cross vdd/2 about 1.75 us after en, long enough for the weak switches below
-* at ss_cold, where the regulator takes about 1 us to start. The reset transistor empties the capacitor
-* at once when en falls, so that a short low pulse on en still gives a whole precharge.
-xr1 enbuf delay vss sky130_fd_pr__res_high_po w=0.35 l=1076
+* 0.8 MOhm and 3 pF, ending 1.9 us after en at every corner
+xr1 enbuf delay vss sky130_fd_pr__res_high_po w=0.35 l=880
 xc1 delay vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* empties the capacitor at once, so a short low pulse on en still gives a whole precharge
 xm8 delay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The slow RC edge leaves these inverters near their trip point for a while, so they are wide
-* enough that the wiring on delayb and armb moves the delays by little at ss_cold.
-xp5 delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm9 delayb delay vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Strong pfet and weak nfet put the trip about a pfet threshold below vdd. The delay then grows
+* with vdd and temperature, which cancels the RC's spread over the corners (37% at a vdd/2 trip).
+xp5 delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm9 delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * precharge pulse, enbuf and not delay
-* The drivers whose outputs sit low with en low use L 0.5, because at 0.15 they leaked 57 to 97 nA each at ff_hot.
+* minimum size, since a few ns of edge is enough on preb
 xp6 preb enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size to keep delayb light, which sets the arm delay
 xp7 preb delayb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* series pair, minimum size for the same reasons, and stacked they leak little with en low
 xm10 preb enbuf stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm11 stack delayb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L 0.5 on the pfet, whose drain sits low with en low: at 0.15 it leaked 57 to 97 nA at ff_hot
 xp8 pre preb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* on with en low, so its size costs no leakage
 xm12 pre preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* precharge switches
-* xin to xout makes the sustaining transistor a diode, and vb to xin shorts Rb, so the gate
-* lands on its bias at once instead of through the slow Rb*C3 pole.
-* Small and long on purpose: with xin 0.38 V below vss at ff_hot, the first cut's 4/0.15 switch
-* fed 0.28 uA into xin, more than the servo's tail, and the xout mean fell by 145 mV.
-xm13 xin pre xout vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm14 vb pre xin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The pfets carry the precharge while the start-up kick lifts xout toward vdd at ss_cold, where
-* the small nfets alone took 5.7 us to settle. Off, their gates sit at vdd, above any pin voltage.
+* xin to xout switch
+* Closed through the precharge and all through sleep. When en falls on a running crystal, the
+* motional current (about 1.5 mA peak) then circulates in this short instead of swinging both pins
+* about vss through the clamps. short is high until the precharge delay has run out.
+xp16 short delayed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm19 short delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* About 50 ohm at ss_cold. Its gate sits at vss while running, and with xin at -155 mV at ff_hot
+* it feeds only a few nA into xin.
+xm13 xin short xout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+* carries the precharge while the start-up kick lifts xout toward vdd at ss_cold
 xp13 xin preb xout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
+
+* vb to xin precharge switches
+* Rb shorted, so the gate lands on its bias at once instead of through the slow Rb*C3 pole
+* small and long, because xin dips below vss while running
+xm14 vb pre xin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp14 vb preb xin vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ready arming delay
-* A second 1 us stage after the precharge delay: ready stays low until the bias and the
-* detector have settled, so the precharge step on xin cannot qualify the clock.
+* A second RC stage after the precharge, so that ready and the qualifier's clear wait for the
+* bias and the detectors to settle from the precharge step.
 xp9 delayed delayb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm15 delayed delayb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xr2 delayed armdelay vss sky130_fd_pr__res_high_po w=0.35 l=538
+xr2 delayed armdelay vss sky130_fd_pr__res_high_po w=0.35 l=250
 xc2 armdelay vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xm16 armdelay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp10 armb armdelay vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm17 armb armdelay vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* trip about a pfet threshold below vdd, as in the precharge delay
+xp10 armb armdelay vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm17 armb armdelay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp11 arm armb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm18 arm armb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -1,4 +1,4 @@
-"""Powerdown layout: enable buffers, vdd_sw header, off-state clamps, precharge and arm delays."""
+"""Powerdown layout: enable buffers, vdd_sw and vdd_logic headers, off-state clamps, precharge and arm delays."""
 
 import devices as dv
 
@@ -7,7 +7,7 @@ import devices as dv
 # No body means no tap of its own, for an nfet whose neighbours tie the substrate.
 ROW = [
     ("xm3", "nfet", 0.42, 1.0, 1, "xin", "enb", "vss", "vss"),
-    ("xm13", "nfet", 0.42, 0.5, 1, "xin", "pre", "xout", None),
+    ("xm13", "nfet", 10.0, 0.15, 2, "xin", "short", "xout", None),
     ("xp13", "pfet", 10.0, 0.15, 2, "xin", "preb", "xout", "vdd"),
     ("xm4", "nfet", 2.0, 0.5, 1, "xout", "enb", "vss", "vss"),
     ("xm14", "nfet", 0.42, 0.5, 1, "vb", "pre", "xin", None),
@@ -19,29 +19,34 @@ ROW = [
     ("xp2", "pfet", 2.0, 0.25, 1, "enbuf", "enb", "vdd", "vdd"),
     ("xm2", "nfet", 1.0, 0.25, 1, "enbuf", "enb", "vss", "vss"),
     ("xp3", "pfet", 10.0, 0.5, 6, "vdd_sw", "enb", "vdd", "vdd"),
+    ("xp15", "pfet", 10.0, 0.35, 20, "vdd_logic", "enb", "vdd", "vdd"),
     ("xp6", "pfet", 1.0, 0.15, 1, "preb", "enbuf", "vdd", "vdd"),
     ("xm10", "nfet", 1.0, 0.15, 1, "preb", "enbuf", "stack", None),
     ("xp8", "pfet", 2.0, 0.5, 1, "pre", "preb", "vdd", "vdd"),
     ("xm12", "nfet", 1.0, 0.15, 1, "pre", "preb", "vss", "vss"),
     ("xm8", "nfet", 1.0, 0.15, 1, "delay", "enb", "vss", "vss"),
-    ("xp5", "pfet", 8.0, 0.5, 1, "delayb", "delay", "vdd", "vdd"),
-    ("xm9", "nfet", 4.0, 0.5, 1, "delayb", "delay", "vss", "vss"),
+    ("xp5", "pfet", 16.0, 0.5, 1, "delayb", "delay", "vdd", "vdd"),
+    ("xm9", "nfet", 0.42, 4.0, 1, "delayb", "delay", "vss", "vss"),
     ("xp7", "pfet", 1.0, 0.15, 1, "preb", "delayb", "vdd", "vdd"),
     ("xm11", "nfet", 1.0, 0.15, 1, "stack", "delayb", "vss", "vss"),
     ("xp9", "pfet", 1.0, 0.5, 1, "delayed", "delayb", "vdd", "vdd"),
     ("xm15", "nfet", 0.5, 0.15, 1, "delayed", "delayb", "vss", "vss"),
+    ("xp16", "pfet", 2.0, 0.15, 1, "short", "delayed", "vdd", "vdd"),
+    ("xm19", "nfet", 1.0, 0.5, 1, "short", "delayed", "vss", "vss"),
     ("xm16", "nfet", 1.0, 0.15, 1, "armdelay", "enb", "vss", "vss"),
-    ("xp10", "pfet", 8.0, 0.5, 1, "armb", "armdelay", "vdd", "vdd"),
-    ("xm17", "nfet", 4.0, 0.5, 1, "armb", "armdelay", "vss", "vss"),
+    ("xp10", "pfet", 16.0, 0.5, 1, "armb", "armdelay", "vdd", "vdd"),
+    ("xm17", "nfet", 0.42, 4.0, 1, "armb", "armdelay", "vss", "vss"),
     ("xp11", "pfet", 1.0, 0.5, 1, "arm", "armb", "vdd", "vdd"),
     ("xm18", "nfet", 0.5, 0.15, 1, "arm", "armb", "vss", "vss"),
     ("xm6", "nfet", 1.0, 0.15, 1, "clk_raw", "enb", "vss", "vss"),
     ("xm7", "nfet", 1.0, 0.15, 1, "ready", "enb", "vss", "vss"),
+    ("xm20", "nfet", 1.0, 0.15, 1, "clk_out", "enb", "vss", "vss"),
+    ("xm21", "nfet", 1.0, 0.15, 1, "clk_ok", "enb", "vss", "vss"),
 ]
 
 # RC delays above the trunks: resistor, length, legs, first head, last head, capacitor
 # An even leg count puts both heads at the bottom, facing the trunks.
-DELAYS = [("xr1", 1076.0, 28, "enbuf", "delay", "xc1"), ("xr2", 538.0, 14, "delayed", "armdelay", "xc2")]
+DELAYS = [("xr1", 880.0, 24, "enbuf", "delay", "xc1"), ("xr2", 250.0, 8, "delayed", "armdelay", "xc2")]
 MIM_SIDE = 39.0
 
 # met4 trunks from the bottom up, with their widths
@@ -49,16 +54,17 @@ MIM_SIDE = 39.0
 # their trunks are the lowest and their devices are neighbours.
 TRUNKS = [
     ("delayb", 0.4), ("armb", 0.4), ("stack", 0.4), ("pre", 0.4), ("preb", 0.4), ("arm", 0.4),
-    ("vdd", 1.0), ("en", 0.4), ("enb", 0.4), ("vdd_sw", 0.4), ("vbp", 0.4), ("xin", 0.4),
-    ("xout", 0.4), ("vb", 0.4), ("clk_raw", 0.4), ("ready", 0.4), ("enbuf", 0.4),
-    ("delay", 0.4), ("delayed", 0.4), ("armdelay", 0.4), ("vss", 1.0),
+    ("vdd", 1.0), ("en", 0.4), ("enb", 0.4), ("vdd_sw", 0.4), ("vdd_logic", 1.0), ("vbp", 0.4),
+    ("xin", 0.4), ("xout", 0.4), ("short", 0.4), ("vb", 0.4), ("clk_raw", 0.4), ("ready", 0.4),
+    ("clk_out", 0.4), ("clk_ok", 0.4), ("enbuf", 0.4), ("delay", 0.4), ("delayed", 0.4),
+    ("armdelay", 0.4), ("vss", 1.0),
 ]
 TRUNK_SPACE = 0.4
 
 # port labels at the left or right end of their trunk
 PORTS = {"xin": "left", "xout": "left", "vb": "left", "vbp": "left", "en": "left",
-         "vdd": "left", "vss": "left", "vdd_sw": "right", "clk_raw": "right",
-         "ready": "right", "arm": "right"}
+         "vdd": "left", "vss": "left", "vdd_sw": "right", "vdd_logic": "right", "clk_raw": "right",
+         "ready": "right", "arm": "right", "clk_out": "right", "clk_ok": "right"}
 
 RISER = 0.3
 LANDING = dv.via_size("met1", "met3")

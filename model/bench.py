@@ -406,7 +406,7 @@ xtap vref 0 0 sky130_fd_pr__res_high_po w=0.35 l=2000
 xamplifier xin xout vb vbp vdd vdd_sw amplifier_vss amplifier_model nshift={point['nshift']:.6g} pshift={point['pshift']:.6g} assist={ASSIST_S:.6g}
 vamplifier amplifier_vss 0 0
 xregulator xin vref vbp vdd vdd_sw 0 regulator
-xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
+xpowerdown en xin xout vb vbp vdd_sw vdd_logic clk_raw ready arm clk_out clk_ok vdd 0 powerdown
 * The squarer and comparator are left out: they moved Rneg by 0.3 ohm at ff_hot and took six
 * times as long. Their supply current is left out with them.
 cclk clk_raw 0 6f
@@ -461,7 +461,7 @@ def measure_sample(table):
 
 
 # the core as the top bench wires it, with its load capacitors, pins and qualifier inputs
-CORE_ON_PINS = """xcore xin xout en vref clk_raw ready vdd 0 amplifier_ground xtal_core
+CORE_ON_PINS = """xcore xin xout en vref clk_raw ready arm vdd_logic clk_out clk_ok vdd 0 amplifier_ground xtal_core
 vamplifier amplifier_ground 0 0
 cload_in xin 0 20p
 cpin_in xin 0 2p
@@ -539,7 +539,7 @@ cref vref 0 1p
 xamplifier xin xout vb vbp vdd vdd_sw amplifier_vss amplifier
 vamplifier amplifier_vss 0 0
 xregulator xin vref vbp vdd vdd_sw 0 regulator
-xpowerdown en xin xout vb vbp vdd_sw clk_raw ready arm vdd 0 powerdown
+xpowerdown en xin xout vb vbp vdd_sw vdd_logic clk_raw ready arm clk_out clk_ok vdd 0 powerdown
 cclk clk_raw 0 5f
 cready ready 0 5f
 
