@@ -13,8 +13,8 @@ xm2 enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58
 * 60 um drops about 10 mV at the 60 uA of squarer, comparator and servo reference
 xp3 vdd_sw enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.44 pd=68 ps=81.6
 * The qualifier's cells leak about 0.5 uA at the fast corner, ten times this block's share of
-* the sleep budget, so they get their own header. 200/0.35 leaks pA at ff_hot, and passes the average current
-* with a drop of a few mV, and a 2 mA clock-edge peak with under 0.1 V at ss_cold.
+* the sleep budget, so they sit behind their own header. 200/0.35 drops under 0.1 V at a 2 mA
+* clock-edge peak at ss_cold, and leaks tens of pA when off at ff_hot.
 xp15 vdd_logic enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=225.8 ps=248.4
 
 * off-state clamps
@@ -37,7 +37,7 @@ xc1 delay vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xm8 delay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Strong pfet and weak nfet put the trip about a pfet threshold below vdd. The delay then grows
 * with vdd and temperature, which cancels the RC's spread over the corners (37% at a vdd/2 trip).
-xp5 delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp5 delayb delay vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xm9 delayb delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * precharge pulse, enbuf and not delay
@@ -58,9 +58,10 @@ xm12 pre preb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * motional current (about 1.5 mA peak) then circulates in this short instead of swinging both pins
 * about vss through the clamps. short is high until the precharge delay has run out.
 xp16 short delayed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L 0.5, since it holds vdd off all through sleep
 xm19 short delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* About 50 ohm at ss_cold. Its gate sits at vss while running, and with xin at -155 mV at ff_hot
-* it feeds only a few nA into xin.
+* About 40 ohm. Its gate sits at vss while running, and at an xin trough of -155 mV at ff_hot
+* it passes at most 8 nA into xin.
 xm13 xin short xout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
 * carries the precharge while the start-up kick lifts xout toward vdd at ss_cold
 xp13 xin preb xout vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8
@@ -80,7 +81,7 @@ xr2 delayed armdelay vss sky130_fd_pr__res_high_po w=0.35 l=250
 xc2 armdelay vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xm16 armdelay enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trip about a pfet threshold below vdd, as in the precharge delay
-xp10 armb armdelay vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp10 armb armdelay vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xm17 armb armdelay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp11 arm armb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm18 arm armb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
