@@ -24,14 +24,14 @@ rref vref_source vref 10k
 * A ringing crystal would hold the step near 0.5 ns for the whole run, and with the qualifier's
 * gates every step costs about 15 times the core's alone, so the crystal starts at rest and the
 * logic sees its clear released but no clock.
-xcore xin xout en vref clk_raw ready vdd 0 0 xtal_core
+xcore xin xout en vref clk_raw ready arm vdd_logic clk_out clk_ok vdd 0 0 xtal_core
 xcrystal xin xout crystal q=50000
 cload_in xin 0 20p
 cpin_in xin 0 2p
 cload_out xout 0 20p
 cpin_out xout 0 2p
 
-* qualifier's gates, count_select = 0, grounded through an ammeter
+* qualifier's gates behind the header, cleared by arm, count_select = 0, grounded through an ammeter
 vlogic_ground logic_ground 0 0
 ${qualifier_instance}
 * the microcontroller's clock and status pins
