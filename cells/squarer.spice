@@ -4,7 +4,7 @@
 * coupling and self-bias
 * 200 fF: about 40 fF of load on xin, and the high-pass with Rf stays near 1 MHz at the low corners
 * bottom plate (c1) on xin, so that its substrate parasitic lands on the pin and not on the gate node
-xcouple in xin sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcouple in xin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 1 MOhm: the bias settles within 1 us of power-up, and the loss on xin is about 260 kOhm at 300 mV
 xfeedback out1 in vss sky130_fd_pr__res_high_po w=0.35 l=1000
 

@@ -30,16 +30,20 @@ STUB_WIDTH = 0.26
 TRACK_HEIGHT = 0.32
 TRACKS = {"low": -0.15, "middle": 0.61, "high": 1.37}
 
-# stages from input to output: input net, output net, track of each, units
+# stages from input to output: input net, output net, track of each, units, mirrored
+# The second stage's unit is mirrored so that it turns its input stub towards the first stage
+# and its output stub towards the third. Unmirrored, out2 faced the gate node and clk_raw faced
+# out1 across the stage boundaries, and those two sub-fF couplings closed a ringing loop through
+# the three stages, which all sit at their trip point with no input.
 STAGES = [
-    ("in", "middle", "out1", "high", 4),
-    ("out1", "high", "out2", "low", 1),
-    ("out2", "low", "clk_raw", "middle", 2),
+    ("in", "middle", "out1", "high", 4, False),
+    ("out1", "high", "out2", "low", 1, True),
+    ("out2", "low", "clk_raw", "middle", 2, False),
 ]
 
 RESISTOR_LENGTH = 1000.0
 RESISTOR_LEGS = 30
-MIM_SIDE = 10.0
+MIM_SIDE = 22.0
 
 
 def gate_x(index):
@@ -143,9 +147,16 @@ def draw(layout):
     row_y = 1.0
     count = sum(stage[4] for stage in STAGES)
     row_right = row_x + count * UNIT_PITCH
+    # A mirrored unit is placed so that its implants cover the same slot as an unmirrored one.
+    mirrors = [stage[5] for stage in STAGES for _ in range(stage[4])]
     units = []
-    for index in range(count):
-        units.append(dv.place(top, unit_device, row_x + index * UNIT_PITCH, row_y))
+    for index, mirrored in enumerate(mirrors):
+        x = row_x + index * UNIT_PITCH
+        if mirrored:
+            units.append(dv.place(top, unit_device, x + UNIT_PITCH - 0.4, row_y, mirror_x=True,
+                                  rotation=180))
+        else:
+            units.append(dv.place(top, unit_device, x, row_y))
     tap_length = dv.snap(row_right - 0.2 - (row_x - 0.2))
     vss_tap = dv.tap_strip(layout, "nfet", tap_length, "vss", name="squarer_vss_tap")
     vss_rail = dv.place(top, vss_tap, row_x - 0.2, row_y - TAP_GAP - TAP_HEIGHT)
@@ -158,7 +169,7 @@ def draw(layout):
     # tracks: each stage's units tapped onto its input and output tracks
     spans = {}
     index = 0
-    for in_net, in_track, out_net, out_track, units_in_stage in STAGES:
+    for in_net, in_track, out_net, out_track, units_in_stage, _ in STAGES:
         for _ in range(units_in_stage):
             placed = units[index]
             for net, pin, name in ((in_net, "in", in_track), (out_net, "out", out_track)):
@@ -173,16 +184,19 @@ def draw(layout):
         y = row_y + TRACKS[name]
         tracks[net] = dv.rect(top, "met2", low - 0.16, y, high + 0.16, y + TRACK_HEIGHT)
 
-    # feedback serpentine above the MIM and the row, both heads along its bottom
+    # feedback serpentine above the MIM and the row, both heads along its bottom, its out1 head
+    # over the gap between the second first-stage unit's stubs
     resistor_device = dv.resistor(layout, RESISTOR_LENGTH, RESISTOR_LEGS, a="in", b="out1",
                                   name="xfeedback")
     resistor_y = dv.snap(plate.top + 2.5)
-    resistor = dv.place(top, resistor_device, 0, resistor_y)
+    head_offset = resistor_device.pin("out1").center().x
+    resistor_x = dv.snap(row_x + UNIT_PITCH + (OUT_STUB_X + IN_STUB_X) / 2 - head_offset)
+    resistor = dv.place(top, resistor_device, resistor_x, resistor_y)
 
-    # out1: its track on to the right, then straight up to the resistor head
+    # out1: straight up from its track to the resistor head, so that it never runs over the
+    # later stages
     head = resistor.pin("out1")
     out1 = tracks["out1"]
-    dv.rect(top, "met2", out1.right - 0.1, out1.bottom, head.right, out1.top)
     dv.rect(top, "met2", head.left, out1.bottom, head.right, head.top)
     dv.cut_array(top, "via1", 0.15, 0.17, head.left + 0.085, head.bottom + 0.3,
                  head.right - 0.085, head.top - 0.3)
@@ -195,13 +209,13 @@ def draw(layout):
     dv.rect(top, "met2", riser_x, gate_track.bottom, gate_track.right, gate_track.top)
     dv.rect(top, "met2", riser_x, gate_track.bottom, riser_x + 0.4, in_y + 0.4)
     gate_head = resistor.pin("in")
-    dv.rect(top, "met2", gate_head.left, in_y, riser_x + 0.4, in_y + 0.4)
-    dv.rect(top, "met2", gate_head.left, in_y, gate_head.right, gate_head.top)
-    dv.cut_array(top, "via1", 0.15, 0.17, gate_head.left + 0.085, gate_head.bottom + 0.3,
-                 gate_head.right - 0.085, gate_head.top - 0.3)
     # The drop to met4 sits 1.25 um above the bottom plate, clear of the met3 space to it.
     drop_x = 2.0
     size = dv.via_size("met2", "met4")
+    dv.rect(top, "met2", min(gate_head.left, drop_x - size / 2), in_y, riser_x + 0.4, in_y + 0.4)
+    dv.rect(top, "met2", gate_head.left, in_y, gate_head.right, gate_head.top)
+    dv.cut_array(top, "via1", 0.15, 0.17, gate_head.left + 0.085, gate_head.bottom + 0.3,
+                 gate_head.right - 0.085, gate_head.top - 0.3)
     dv.via_stack(top, "met2", "met4", drop_x - size / 2, in_y + 0.2 - size / 2,
                  drop_x + size / 2, in_y + 0.2 + size / 2)
     top_plate = mim.pin("in", "met4")
