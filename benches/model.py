@@ -185,14 +185,20 @@ def main():
     kick_v = bench.KICK_V_PER_V * steady
     core = bench.Run(runs / "core", bench.core_deck(ROOT, header, netlist_path, vdd, temp, kick_v))
     startup = bench.Run(runs / "startup", bench.startup_deck(ROOT, header, netlist_path, vdd, temp))
-    core_noise = bench.Run(runs / "core_noise",
-                           bench.core_noise_deck(ROOT, header, netlist_path, vdd, temp))
+    first_stage = folder / "squarer_first.spice"
+    first_stage.write_text(bench.first_stage_squarer(Path(netlist_path).read_text()))
     squarer_noise = bench.Run(runs / "squarer_noise",
-                              bench.squarer_noise_deck(header, netlist_path, vdd, temp))
+                              bench.squarer_noise_deck(header, netlist_path, first_stage, vdd, temp))
     squarer_duty = bench.Run(runs / "duty", bench.duty_deck(header, netlist_path, vdd, temp))
-    bench.run_all([core, squarer_duty, startup, core_noise, squarer_noise])
+    bench.run_all([core, squarer_duty, startup, squarer_noise])
+    transistor = bench.measure_core(core.table(["xin", "isupply", "iamp"]))
 
-    transistor = bench.measure_core(core.table(["xin", "isupply"]))
+    # The additive noise is taken with the amplifier at the core run's running current.
+    core_noise = bench.Run(runs / "core_noise",
+                           bench.core_noise_deck(ROOT, header, netlist_path, vdd, temp,
+                                                 transistor["amplifier_a"]))
+    bench.run_all([core_noise])
+
     settle_s = bench.measure_startup(startup.table(["iamp"]))
     lm_full = motional_inductance(FULL_Q)
     growth_s = envelope.time_to_amplitude(rneg_of_amplitude, RM_OHM, lm_full, START_AMPLITUDE_V,
@@ -223,15 +229,17 @@ def main():
     samples.save(folder / "duty_amplitude.csv", ["xin_mv"], duty_amplitudes * 1e3,
                  ["duty_pct"], duties)
 
-    # Phase-noise floor, an estimate: additive noise at xin 1 MHz from the carrier and the
-    # squarer's sampled noise, both small-signal at the enabled operating point, carried
-    # through the model's amplitude.
-    xin_noise = core_noise.printed(["xin_noise_v2", "amplifier_ua"])
+    # Phase-noise floor, an estimate: additive noise at xin 1 MHz from the carrier at the running
+    # bias and the squarer's sampled noise, both small-signal, carried through the model's
+    # amplitude. The floor counts both edges of clk_out, and the rising-edge figure one.
+    xin_noise = core_noise.printed(["xin_noise_v2", "amplifier_ua", "noise_vref_v"])
     squarer = squarer_noise.printed(["first_gain", "first_output_v2"])
     sigma_v2 = noise.sampled_variance(squarer["first_output_v2"], squarer["first_gain"])
-    additive, sampled = noise.phase_noise(bench.NOISE_OFFSET_HZ, xin_noise["xin_noise_v2"],
-                                          sigma_v2, steady, FS_HZ, FULL_Q)
-    floor = float(additive + sampled)
+    floors = {}
+    for edges in (2, 1):
+        additive, sampled = noise.phase_noise(bench.NOISE_OFFSET_HZ, xin_noise["xin_noise_v2"],
+                                              sigma_v2, steady, FS_HZ, FULL_Q, edges=edges)
+        floors[edges] = float(additive + sampled)
 
     figures = {
         "time_to_clock_ms": time_to_clock_s * 1e3,
@@ -257,14 +265,19 @@ def main():
         "unsettled_samples": int(np.sum(np.abs(drift) > UNSETTLED_OHM)),
         "sample_amplitude_min_mv": low * 1e3,
         "sample_amplitude_max_mv": high * 1e3,
-        "phase_noise_floor_dbc": 10 * math.log10(floor),
+        "phase_noise_floor_dbc": 10 * math.log10(floors[2]),
+        "phase_noise_rising_dbc": 10 * math.log10(floors[1]),
         "model_duty_pct": duty.duty_at(steady, duty_amplitudes, duties),
         "model_duty_release_pct": duty.duty_at(release_v, duty_amplitudes, duties),
         "model_release_mv": release_v * 1e3,
         "duty_run_low_pct": float(duties.min()),
         "duty_run_high_pct": float(duties.max()),
         "xin_noise_nv": math.sqrt(xin_noise["xin_noise_v2"]) * 1e9,
+        "squarer_sigma_uv": math.sqrt(sigma_v2) * 1e6,
+        "squarer_first_gain": squarer["first_gain"],
+        "transistor_amplifier_ua": transistor["amplifier_a"] * 1e6,
         "noise_bias_ua": xin_noise["amplifier_ua"],
+        "noise_vref_mv": xin_noise["noise_vref_v"] * 1e3,
         "samples": len(records),
         "ngspice_runs": len(sampler.records) + 5,
     }

@@ -15,6 +15,7 @@ from model.bench import BenchError  # noqa: E402
 # one lin sweep a decade of offset, so that every decade gets the same number of points
 DECADES_HZ = (1e3, 1e4, 1e5, 1e6)
 POINTS_PER_DECADE = 91
+NOMINAL_AMPLITUDE_V = 0.4
 
 
 def environment(name):
@@ -31,13 +32,21 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     temp = float(environment("SIGNOFF_TEMP"))
 
+    # running current from a Q = 1,000 core run, as the model's, kicked to the nominal amplitude
+    core = bench.Run(folder / "core", bench.core_deck(ROOT, header, netlist, vdd, temp,
+                                                      bench.KICK_V_PER_V * NOMINAL_AMPLITUDE_V))
+    first_stage = folder / "squarer_first.spice"
+    first_stage.write_text(bench.first_stage_squarer(Path(netlist).read_text()))
+    squarer = bench.Run(folder / "squarer_noise",
+                        bench.squarer_noise_deck(header, netlist, first_stage, vdd, temp))
+    bench.run_all([core, squarer])
+    running_a = bench.measure_core(core.table(["xin", "isupply", "iamp"]))["amplifier_a"]
+
     runs = [bench.Run(folder / f"xin_noise_{index}",
-                      bench.core_noise_deck(ROOT, header, netlist, vdd, temp,
+                      bench.core_noise_deck(ROOT, header, netlist, vdd, temp, running_a,
                                             sweep=(POINTS_PER_DECADE, decade, 10 * decade)))
             for index, decade in enumerate(DECADES_HZ)]
-    squarer = bench.Run(folder / "squarer_noise",
-                        bench.squarer_noise_deck(header, netlist, vdd, temp))
-    bench.run_all(runs + [squarer])
+    bench.run_all(runs)
 
     # decades share their end points
     spectrum = {}
@@ -61,6 +70,7 @@ def main():
         "squarer_sigma_v2": sigma_v2,
         "squarer_first_gain": first["first_gain"],
         "noise_bias_ua": bias,
+        "running_amplifier_ua": running_a * 1e6,
         "noise_points": len(spectrum),
     }
     for name, value in figures.items():

@@ -62,6 +62,8 @@ DUTY_SWING_FRACTION = 0.1
 # noise runs
 NOISE_OFFSET_HZ = 1e6
 NOISE_SPECTRUM_FILE = "xin_noise.txt"
+# vref's DC sweep (first, last, step) in which the running bias is found
+NOISE_VREF_SWEEP_V = (0.0, 0.3, 0.002)
 
 SUSTAINING_MODEL = "sky130_fd_pr__nfet_01v8"
 SOURCE_MODEL = "sky130_fd_pr__pfet_01v8"
@@ -493,13 +495,14 @@ xcrystal xin xout crystal q=1000 kick_v={kick_v:.6g} kick_t=10n
 
 .control
 set num_threads=1
-save v(xin) i(vsupply)
+save v(xin) i(vsupply) i(vamplifier)
 tran {CORE_STEP} {CORE_STOP_S:.6g}
 let xin = v(xin)
 let isupply = -i(vsupply)
+let iamp = i(vamplifier)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt xin isupply
+wrdata waves.txt xin isupply iamp
 .endc
 .end
 """
@@ -518,8 +521,9 @@ def measure_core(table):
     inside = time >= start
     peak = (xin[inside].max() - xin[inside].min()) / 2
     supply = np.trapezoid(table["isupply"][inside], time[inside]) / np.ptp(time[inside])
+    amplifier = np.trapezoid(table["iamp"][inside], time[inside]) / np.ptp(time[inside])
     return {"amplitude_v": later, "drift_pct": (later / earlier - 1) * 100, "frequency_hz": frequency,
-            "peak_v": peak, "supply_a": supply}
+            "peak_v": peak, "supply_a": supply, "amplifier_a": amplifier}
 
 
 def startup_deck(root, header, netlist, vdd, temp):
@@ -641,10 +645,10 @@ def measure_duty(table, vdd):
     return np.array(amplitudes), np.array(duties)
 
 
-def core_noise_deck(root, header, netlist, vdd, temp, sweep=None):
-    """Noise at xin at 1 MHz from the carrier, core enabled, full-Q crystal on the pins. A sweep
-    (points, first offset, last offset) in place of the one offset also writes the spectrum
-    against the offset to NOISE_SPECTRUM_FILE."""
+def core_noise_deck(root, header, netlist, vdd, temp, running_a, sweep=None):
+    """Noise at xin at 1 MHz from the carrier, core enabled, full-Q crystal on the pins, with the
+    amplifier at its running current. A sweep (points, first offset, last offset) in place of the
+    one offset also writes the spectrum against the offset to NOISE_SPECTRUM_FILE."""
     frequency = F_DRIVE_HZ + NOISE_OFFSET_HZ
     if sweep is None:
         analysis = f"lin 1 {frequency:.8g} {frequency:.8g}"
@@ -655,7 +659,7 @@ def core_noise_deck(root, header, netlist, vdd, temp, sweep=None):
         spectrum = (f"let offset = real(frequency) - {F_DRIVE_HZ:.10g}\n"
                     f"set wr_singlescale\nset wr_vecnames\n"
                     f"wrdata {NOISE_SPECTRUM_FILE} offset onoise_spectrum\n")
-    return f"""* lemxtalclock model noise at xin: core at en = 1, full-Q crystal, {frequency / 1e6:g} MHz
+    return f"""* lemxtalclock model noise at xin: core at en = 1 and its running current, full-Q crystal, {frequency / 1e6:g} MHz
 .include {header}
 .include {netlist}
 .include {root}/cells/xtal_core.spice
@@ -674,6 +678,15 @@ rref vref_source vref 10k
 
 .control
 set num_threads=1
+* running bias
+* With no amplitude the law gives the start-up current, at which the linearised loop is far
+* from the running one. vref is lowered until the amplifier's DC current is its running current.
+dc vref_source {NOISE_VREF_SWEEP_V[0]:g} {NOISE_VREF_SWEEP_V[1]:g} {NOISE_VREF_SWEEP_V[2]:g}
+let amplifier_sweep_ua = i(vamplifier)*1e6
+meas dc noise_vref_v when amplifier_sweep_ua={running_a * 1e6:.6g} cross=1
+print noise_vref_v
+alter vref_source dc = $&noise_vref_v
+
 * An op ahead of the noise analysis left its own operating point without convergence.
 noise v(xin) vref_source {analysis}
 setplot noise1
@@ -687,21 +700,43 @@ print amplifier_ua
 """
 
 
-def squarer_noise_deck(header, netlist, vdd, temp):
-    """The squarer's first stage: gain at 16 MHz and output noise over its bandwidth."""
+def first_stage_squarer(netlist):
+    """A copy of the squarer named squarer_first, with out2 brought out as a fifth port."""
+    lines = subcircuit(netlist, "squarer")
+    ports = lines[0].split()[2:]
+    body = lines[1:-1]
+    if not any("out1" in line.split()[1:] for line in body):
+        raise BenchError("the squarer has no net out1")
+    if not any("out2" in line.split()[1:] for line in body):
+        raise BenchError("the squarer has no net out2")
+    return "\n".join(["* bench copy of the squarer with out2 as a port, never a cell",
+                      f".subckt squarer_first {' '.join(ports)} out2"] + body + [".ends", ""])
+
+
+def squarer_noise_deck(header, netlist, first_stage, vdd, temp):
+    """The squarer's first stage: gain at 16 MHz and output noise over its bandwidth, with the
+    later stages' outputs at AC ground. first_stage is the file that holds squarer_first."""
     return f"""* lemxtalclock model squarer noise: first stage driven from a 50 ohm source
 .include {header}
 .include {netlist}
+.include {first_stage}
 .temp {temp:.6g}
 * KLU breaks .noise
 .option sparse
 
 vsupply vdd 0 {vdd:.6g}
-vdrive drive 0 dc 0 ac 1
+vdrive drive 0 dc {DUTY_MEAN_V:g} ac 1
 rdrive drive xin 50
 cxin xin 0 23p
-xsquarer xin clk_raw vdd 0 squarer
+xsquarer xin clk_raw vdd 0 out2 squarer_first
 cclk clk_raw 0 6f
+
+* The later stages sit at their trip points too, and couplings back from out2 and clk_raw
+* would close a loop through them. Both are held at AC ground by capacitors that leave their DC
+* free, so the first stage alone is seen, loaded by the second stage's gates. That load then
+* lacks its Miller part, which leaves out1 a wider band and the noise a little pessimistic.
+chold_out2 out2 0 1u
+chold_clk clk_raw 0 1u
 
 .control
 set num_threads=1
