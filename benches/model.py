@@ -265,6 +265,7 @@ def main():
         "unsettled_samples": int(np.sum(np.abs(drift) > UNSETTLED_OHM)),
         "sample_amplitude_min_mv": low * 1e3,
         "sample_amplitude_max_mv": high * 1e3,
+        # phase noise, small-signal estimates
         "phase_noise_floor_dbc": 10 * math.log10(floors[2]),
         "phase_noise_rising_dbc": 10 * math.log10(floors[1]),
         "model_duty_pct": duty.duty_at(steady, duty_amplitudes, duties),

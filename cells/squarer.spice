@@ -2,10 +2,12 @@
 .subckt squarer xin clk_raw vdd_sw vss
 
 * coupling and self-bias
-* 200 fF: about 40 fF of load on xin, and the high-pass with Rf stays near 1 MHz at the low corners
+* About 1 pF. At the trip point Rf is divided by the first stage's gain, so the high-pass sits at
+* 1.4 to 5.2 MHz over the corners and 0.87 to 0.98 of xin reaches the gate at 16 MHz, where
+* 200 fF passed only 0.6 to 0.67.
 * bottom plate (c1) on xin, so that its substrate parasitic lands on the pin and not on the gate node
 xcouple in xin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 1 MOhm: the bias settles within 1 us of power-up, and the loss on xin is about 260 kOhm at 300 mV
+* 1 MOhm: the gate bias settles to 1% within 1 us of power-up, and the loss on xin is 200 to 240 kOhm at 300 mV
 xfeedback out1 in vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * Every inverter is the same unit, three stacked 0.42/0.15 nfets against two stacked 0.7/0.15 pfets.
@@ -16,7 +18,7 @@ xfeedback out1 in vss sky130_fd_pr__res_high_po w=0.35 l=1000
 * with about 12 uA of crowbar current a unit at ff_hot. One unit everywhere keeps the three trip
 * points together.
 
-* first stage, four units: about 35 fF of load on xin, and enough gate area to hold the duty within 1.3% over mismatch
+* first stage, six units: its gm sets the sampled noise, and more units than six exceed 45 uA at ff_hot
 xn1a_upper out1 in stack1a_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
 xn1a_middle stack1a_upper in stack1a_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
 xn1a_lower stack1a_lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
@@ -37,6 +39,16 @@ xn1d_middle stack1d_upper in stack1d_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 xn1d_lower stack1d_lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
 xp1d_upper out1 in stack1d_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
 xp1d_lower stack1d_p in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
+xn1e_upper out1 in stack1e_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+xn1e_middle stack1e_upper in stack1e_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
+xn1e_lower stack1e_lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+xp1e_upper out1 in stack1e_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
+xp1e_lower stack1e_p in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
+xn1f_upper out1 in stack1f_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
+xn1f_middle stack1f_upper in stack1f_lower vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.0441 pd=0.63 ps=0.63
+xn1f_lower stack1f_lower in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+xp1f_upper out1 in stack1f_p vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.0735 pd=1.98 ps=0.91
+xp1f_lower stack1f_p in vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.0735 as=0.203 pd=0.91 ps=1.98
 
 * second stage, one unit: its offset is divided by the first stage's gain
 xn2_upper out2 out1 stack2_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63

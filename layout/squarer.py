@@ -36,7 +36,7 @@ TRACKS = {"low": -0.15, "middle": 0.61, "high": 1.37}
 # out1 across the stage boundaries, and those two sub-fF couplings closed a ringing loop through
 # the three stages, which all sit at their trip point with no input.
 STAGES = [
-    ("in", "middle", "out1", "high", 4, False),
+    ("in", "middle", "out1", "high", 6, False),
     ("out1", "high", "out2", "low", 1, True),
     ("out2", "low", "clk_raw", "middle", 2, False),
 ]
