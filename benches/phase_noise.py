@@ -57,7 +57,7 @@ def main():
                              f"{POINTS_PER_DECADE} asked for")
         for offset, density in zip(table["offset"], table["onoise_spectrum"]):
             spectrum[round(offset)] = density ** 2
-    bias = runs[0].printed(["amplifier_ua"])["amplifier_ua"]
+    bias = runs[0].printed(["amplifier_ua", "noise_vref_v"])
 
     offsets = sorted(spectrum)
     samples.save(folder / "xin_noise.csv", ["offset_hz"], offsets,
@@ -69,7 +69,8 @@ def main():
         "xin_noise_nv_1mhz": math.sqrt(spectrum[round(1e6)]) * 1e9,
         "squarer_sigma_v2": sigma_v2,
         "squarer_first_gain": first["first_gain"],
-        "noise_bias_ua": bias,
+        "noise_bias_ua": bias["amplifier_ua"],
+        "noise_vref_mv": bias["noise_vref_v"] * 1e3,
         "running_amplifier_ua": running_a * 1e6,
         "noise_points": len(spectrum),
     }
