@@ -22,12 +22,14 @@ xrdeg degen vss vss sky130_fd_pr__res_high_po w=0.35 l=73
 * two in series because the model's bins end at L 20
 xps1 pullup vss vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xps2 kick vss pullup vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 20/1 like the diode, so once the reference runs it holds kick near 10 mV against the pull-up
 xns1 kick nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xns2 pref kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * divider of xin, biased at vref
-* two equal MIMs put about 0.48 of the XIN swing on the detector gate, so the set point is
-* near vref/0.48. 68 kOhm settles a step of xin's mean in about 0.1 us.
+* 20 by 20 over 18 by 18 with the detector's gate puts half of the XIN swing on that gate (0.50
+* extracted at tt), so the set point is near 2 vref. 68 kOhm settles a step of xin's mean in
+* about 0.1 us.
 xctop divided xin sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcbot divided vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xrdiv divided vref vss sky130_fd_pr__res_high_po w=0.35 l=68
@@ -54,12 +56,15 @@ xcrep replica vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * sit near an nfet's Vgs. Stacking a pfet load here would leave no headroom at ss_cold.
 xna outa peak taila vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xnb outb replica taila vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* twice the diode: 1 uA a side at balance, below the 1.25 uA of each pfet source
 xnta taila nref vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpla outa pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xplb outb pref vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * 280 kOhm at 1 uA a side is 8 nUT
 xrla outa common vss sky130_fd_pr__res_high_po w=0.35 l=280
 xrlb outb common vss sky130_fd_pr__res_high_po w=0.35 l=280
+* Small, so that the 0.5 uA left over lifts common to 0.63 V (0.67 V at ss_cold). The outputs
+* then leave the law's tail about 0.12 V at the set point.
 xncm common common vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * loop filter, 0.4 us
 * Across the outputs, so that it slows only the difference. With caps to vss the common mode
@@ -67,7 +72,9 @@ xncm common common vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 xcf outa outb sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * weak-inversion law into the output mirror
-* The tail sets the largest current, 5 uA or 300 uA in the amplifier at zero amplitude.
+* The tail sets the largest current, 5 uA or 300 uA in the amplifier at zero amplitude. The
+* pair is 40/1 so that it stays in weak inversion up to the whole tail and the law stays
+* exponential.
 xnla vdd_sw outa tailb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xnlb vbp outb tailb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xntb tailb nref vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=5 ad=14.5 as=17.4 pd=105.8 ps=127 
@@ -75,13 +82,36 @@ xntb tailb nref vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=5 ad=14.5 as=17.4 p
 * vbp kick
 * Pulls vbp down hard while it sits within a pfet threshold of vdd, since the law's 5 uA
 * alone takes 1.5 us to move the 4.5 pF of vbp at ss_cold and the precharge would be over.
-* The sense pfet runs at a 40th of the mirror's density, so the kick ends above the
-* start-up level of vbp and stays off at any amplifier current above a few uA.
+* The sense pfet copies the mirror diode into a 50 nA sink, a hundredth of the law's largest
+* current, so the kick ends once the amplifier has about 3 uA.
 xpks ksense vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnks ksense nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpki kgate ksense vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnki kgate ksense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnkick vbp kgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the stack takes vbp into the law's range in about 0.17 us at ss_cold
+xnkick vbp kgate kfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnkon kfoot spentb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* once per enable
+* At large amplitude the law cuts the mirror below the kick's sense level, and without this
+* latch the kick fired again every few us. The latch opens xnkon for good once the mirror
+* carries a few percent of the law's largest current, after the first kick has ended.
+* A fast rise of vdd_sw clears it through the MIM on spentb.
+* The reference is not yet running when vdd_sw rises, so xnkv holds kdone low through vbp,
+* which sits at vdd until the kick. Once the latch is set, xpkf takes the pull-up away.
+xpkd kmid2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpkf kdone spent kmid2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* xnkd sinks 125 nA. xnkv is long so that it adds at most 0.5 uA where the latch trips (at
+* ff_hot), and the latch still trips within a tenth of the law's largest current.
+xnkd kdone nref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnkv kdone vbp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnset spentb kdone vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpspb spentb spent vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnspb spentb spent vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpsp spent spentb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnsp spent spentb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 200 fF against about 15 fF on spentb
+xcclear spentb vdd_sw sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * output mirror
 * 4/1 at 5 uA sits at the amplifier PMOS's current density, so vbp mirrors 60 times into it

@@ -41,12 +41,22 @@ ROW = [
     ("xntb", "nfet", 10.0, 1.0, ["vss", "tailb"] * 5 + ["vss"],
      ["nref"] * 10, ["tailb"], "vss"),
 
-    # vbp kick and the output mirror
-    ("xnkick", "nfet", 0.42, 4.0, ["vss", "vbp"], ["kgate"], ["vbp"], "vss"),
+    # vbp kick: pull-down, its gate, the sense
+    ("xnkick", "nfet", 0.42, 1.5, ["vss", "kfoot", "vbp"], ["spentb", "kgate"], ["vbp"], "vss"),
     ("xnki", "nfet", 0.42, 1.0, ["vss", "kgate"], ["ksense"], ["kgate"], "vss"),
     ("xpki", "pfet", 0.42, 1.0, [VDD_SW, "kgate"], ["ksense"], ["kgate"], VDD_SW),
     ("xnks", "nfet", 1.0, 1.0, ["vss", "ksense"], ["nref"], ["ksense"], "vss"),
+
+    # output mirror
     ("xpmirror", "pfet", 4.0, 1.0, ["vbp", "vdd", "ksense"], ["vbp", "vbp"], ["vbp", "ksense"], "vdd"),
+
+    # kick latch and its sense
+    ("xnsl", "nfet", 0.42, 1.0, ["spentb", "vss", "spent"], ["spent", "spentb"], ["spent"], "vss"),
+    ("xpsl", "pfet", 0.42, 1.0, ["spentb", VDD_SW, "spent"], ["spent", "spentb"], ["spent"], VDD_SW),
+    ("xnset", "nfet", 1.0, 0.5, ["vss", "spentb"], ["kdone"], ["spentb"], "vss"),
+    ("xnkd", "nfet", 2.5, 1.0, ["vss", "kdone"], ["nref"], ["kdone"], "vss"),
+    ("xnkv", "nfet", 0.42, 16.0, ["vss", "kdone"], ["vbp"], ["kdone"], "vss"),
+    ("xpkd", "pfet", 4.0, 1.0, ["vdd", "kmid2", "kdone"], ["vbp", "spent"], ["kdone"], "vdd"),
 ]
 
 # resistors and capacitors above the trunks, left to right
@@ -63,6 +73,7 @@ UPPER = [
     ("res", "xrlb", 280.0, 14, "outb", "common"),
     ("mim", "xcf", 18.0, "outa", "outb"),
     ("mim", "xcbp", 32.0, "vbp", "vdd"),
+    ("mim", "xcclear", 10.0, "spentb", VDD_SW),
 ]
 
 # met4 trunks from the row upward, with their widths
@@ -70,11 +81,14 @@ UPPER = [
 TRUNKS = [
     ("peak", 0.4), ("replica", 0.4), ("outa", 0.4), ("outb", 0.4), ("divided", 0.4),
     ("taila", 0.4), ("common", 0.4), ("tailb", 0.4), ("degen", 0.4), ("pullup", 0.4),
-    ("kick", 0.4), ("nref", 0.4), ("pref", 0.4), ("ksense", 0.4), ("kgate", 0.4),
+    ("kick", 0.4), ("nref", 0.4), ("pref", 0.4), ("ksense", 0.4), ("spent", 0.4),
+    ("kgate", 0.4), ("kdone", 0.4), ("spentb", 0.4),
     ("vss", 1.0), (VDD_SW, 1.0), ("vdd", 1.0), ("vbp", 0.4), ("vref", 0.4), ("xin", 0.4),
 ]
 TRUNK_SPACE = 0.4
 PORTS = ["xin", "vref", "vbp", "vdd", "vdd_sw", "vss"]
+# nets that stay inside one diffusion, on its met2 bus
+LOCAL = ["kfoot", "kmid2"]
 
 RISER = 0.3
 PITCH = 1.0
@@ -146,7 +160,7 @@ def draw(layout):
     cursor = 0.0
     for name, kind, w, l, strips, gates, top_nets, tap in ROW:
         device = dv.mos_row(layout, kind, w, l, strips, gates, top=top_nets, tap=tap, name=name)
-        points = contacts(device, gates)
+        points = [point for point in contacts(device, gates) if point[0] not in LOCAL]
         cell_box = device.bbox()
         fixed_left = min([point[3] - LANDING / 2 for point in points if point[3] is not None] + [cell_box.left])
         origin = dv.snap(cursor - fixed_left)
