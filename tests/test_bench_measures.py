@@ -147,11 +147,16 @@ def test_servo_missing_node_is_an_error(tmp_path):
 # startup
 
 def startup_deck(current):
+    # en at 1 us, arm at 3 us, and the ready comparator's decision low throughout
     return ("startup measurement check\n"
             f"vsupply vdd 0 {VDD}\n"
             f"bamp vdd amp_vss i={current}\n"
             "vamp amp_vss 0 0\n"
             "vxout xout 0 0.8\n"
+            f"ven en 0 pwl(0 0 1u 0 1.001u {VDD})\n"
+            f"varm arm 0 pwl(0 0 3u 0 3.001u {VDD})\n"
+            ".subckt trip_stub ground\nvtrip trip ground 0\n.ends trip_stub\n"
+            "xcomparator 0 trip_stub\n"
             + control_block("startup.sp") + ".end\n")
 
 
@@ -286,8 +291,8 @@ def test_ready_missing_node_is_an_error(tmp_path):
 
 # regulator_law
 
-# the bench's ramp: 250 mV at 7 us to 460 mV at 47 us
-LAW_RAMP = "vamplitude amplitude 0 pwl(0 0 5u 0 7u 0.25 47u 0.46)\n"
+# the bench's ramp: 250 mV at 7 us, 460 mV at 47 us and 650 mV at 83 us
+LAW_RAMP = "vamplitude amplitude 0 pwl(0 0 5u 0 7u 0.25 47u 0.46 83u 0.65)\n"
 
 
 def law_deck(current, amplitude=LAW_RAMP):
@@ -322,8 +327,8 @@ def test_law_kick_after_the_law_is_ignored(tmp_path):
 
 
 def test_law_setpoint_follows_the_half_level(tmp_path):
-    # the same current from 10 uA to 5 uA only, so half current is reached at 500 mV, never
-    figures = run_clean(tmp_path, law_deck("10u - 5u*min(1, max(0, (v(amplitude)-0.3)/0.2))"))
+    # the same current from 10 uA to 6 uA only, so it never reaches half, even at 650 mV
+    figures = run_clean(tmp_path, law_deck("10u - 4u*min(1, max(0, (v(amplitude)-0.3)/0.2))"))
     assert figures["law_setpoint_mv"] == -1
     assert figures["crossings"] == 0
 
