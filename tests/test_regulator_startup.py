@@ -58,7 +58,7 @@ def test_law_kicks_need_a_dip_between_them(tmp_path):
 
 
 def test_law_pulse_before_the_law_cuts_is_no_kick(tmp_path):
-    # at 45 us the law still carries about 2.6 uA, so the current never dipped below a fortieth
+    # at 45 us the law still carries about 2.5 uA, so the current never dipped below a fortieth
     figures = run_clean(tmp_path, law_deck(f"{FALLING} + {kick(45, 5)}"))
     assert figures["law_kicks"] == 0
 
