@@ -218,7 +218,7 @@ def write_core(root, amplifier_law):
     (root / "cells").mkdir(parents=True)
     (root / "benches").mkdir()
     (root / "cells" / "xtal_core.spice").write_text(
-        ".subckt xtal_core xin xout en vref clk_raw ready vdd vss vss_amplifier\n"
+        ".subckt xtal_core xin xout en vref clk_raw ready arm vdd_logic clk_out clk_ok vdd vss vss_amplifier\n"
         f"{amplifier_law}\n"
         "rin xin vss 10k\nrout xout vss 10k\nrclk clk_raw vss 1k\nrready ready vss 1k\n.ends\n")
     (root / "benches" / "crystal.spice").write_text(
