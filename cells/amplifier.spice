@@ -29,7 +29,8 @@ xrr1 vdd_sw ref vss sky130_fd_pr__res_high_po w=0.35 l=669.5
 xrr2 ref vss vss sky130_fd_pr__res_high_po w=0.35 l=190.5
 
 * servo transconductor
-* about 4 uS per side in weak inversion with a 0.25 uA tail: with the halving and C3 the loop crosses near 40 kHz
+* tail at 1/600 of the amplifier current, 0.5 uA at start and about 0.25 uA running: with the halving
+* and C3 the loop crosses near 40 kHz
 xp3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * Any offset of the pair appears twice at xout, because of the halving.
 * 8/4: W/L of 2 keeps the 4 uS per side, and 32 um2 of gate has half the offset of a 4/2

@@ -12,9 +12,9 @@ xm2 enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58
 * switched supplies
 * 60 um drops about 10 mV at the 60 uA of squarer, comparator and servo reference
 xp3 vdd_sw enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.44 pd=68 ps=81.6
-* The qualifier's cells leak about 0.5 uA at the fast corner, ten times this block's share of
-* the sleep budget, so they sit behind their own header. 200/0.35 drops under 0.1 V at a 2 mA
-* clock-edge peak at ss_cold, and leaks tens of pA when off at ff_hot.
+* The qualifier's cells leak about 0.5 uA by the kit's fast Liberty corner (18.5 nA in SPICE at
+* ff_hot), so they sit behind their own header. 200/0.35 drops under 0.1 V at a 2 mA clock-edge
+* peak at ss_cold, and leaks tens of pA when off at ff_hot.
 xp15 vdd_logic enb vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=225.8 ps=248.4
 
 * off-state clamps

@@ -10,13 +10,9 @@ xcouple in xin sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 1 MOhm: the gate bias settles to 1% within 1 us of power-up, and the loss on xin is 200 to 240 kOhm at 300 mV
 xfeedback out1 in vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* Every inverter is the same unit, three stacked 0.42/0.15 nfets against two stacked 0.7/0.15 pfets.
-* The self-biased first stage sits at its trip point and draws its full crowbar current, so we
-* lengthen the channels by stacking 0.15 um devices. A longer single gate would do the same, but
-* the pfet threshold rises with length much faster than the nfet's, and at l = 0.3 the trip falls
-* 120 mV below vdd/2. The 0.15 um stacks keep the trip within 21 mV of vdd/2 from ss_cold to ff_hot,
-* with about 12 uA of crowbar current a unit at ff_hot. One unit everywhere keeps the three trip
-* points together.
+* Every inverter is one unit, three stacked 0.42/0.15 nfets against two stacked 0.7/0.15 pfets.
+* The stacks bound the self-biased stage's crowbar current and keep every trip within 21 mV of
+* vdd/2 over the corners, where one l = 0.3 gate put it 120 mV low.
 
 * first stage, six units: its gm sets the sampled noise, and more units than six exceed 45 uA at ff_hot
 xn1a_upper out1 in stack1a_upper vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63

@@ -303,3 +303,85 @@ instead of more than 20 us. It holds the same xout mean, and the figures that th
 are checked against a transistor run of the unmodified core at Q = 1,000 in the same bench
 (model_agreement, 0.30% at tt in the signoff sim of 18:54 UTC). The squarer and the comparator
 are left out of the samples, which moved Rneg by 0.3 ohm at ff_hot.
+
+Review of the drawn design
+--------------------------
+
+The drawn and extracted design was read by four readers side by side, each against runs of its
+own: .noise and transient runs of the extracted squarer, the law bench taken to 650 mV, a
+power-down run after a running oscillator, and extractions of bare MIM units. Its plan
+additions (noise floor, sleep current, timing inside powerdown) were then read once more by
+hand calculation. The findings on the circuits are below, numbered as that review numbered
+them. Figures in the failing cases are the review's. Figures in the last column come from
+signoff benches on the extracted blocks, with the ready comparator as its schematic, in the
+runs that the README's results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The extracted squarer at its trip point closed a regenerative loop through two sub-fF
+       couplings (clk_raw to out1, out2 to the input). 98% of its integrated noise sat in a
+       28 MHz peak, which gave the -133.8 dBc/Hz floor, and a 2 mV step on xin made it ring.
+     - high
+     - The second stage's unit is mirrored, so its input faces the first stage and its output
+       the third, and out1 runs straight up over the first stage to the feedback resistor. The
+       couplings fell from 0.32 and 0.16 fF to a few aF. The noise deck runs the first stage
+       alone, with out2 and clk_raw held at AC ground, and the additive part at the running
+       amplifier current.
+     - project row squarer_ringing (squarer_step bench, extracted, every corner): 0% at every
+       corner, against 54.6% on the old layout at tt. Stretch row phase_noise_floor and project
+       row phase_noise_corners (model bench).
+   * - 19
+     - With Cc = 200 fF and Rf Miller-divided, only 0.6 to 0.67 of xin reached the first
+       inverter.
+     - medium
+     - Cc is one 22 by 22 um MIM (about 1 pF), and the first stage has six units.
+     - duty, squarer_100mv and squarer_current rows at every corner and over 30 mismatch
+       samples; 0.87 to 0.98 of xin reaches the gate at 16 MHz (AC deck, extracted).
+   * - 20
+     - The vbp kick fired again whenever the law cut the current below about 2%, six times from
+       519 mV at tt.
+     - medium
+     - A latch, cleared by the rise of vdd_sw, opens the kick's pull-down for good once the
+       mirror carries a few percent of the law's largest current.
+     - project row law_kick_once (regulator_law bench to 650 mV, every corner and 20 mismatch
+       samples): no kick after the first, against 10, 4 and 16 on the old regulator.
+   * - 21
+     - The ready comparator's tap drew about 110 nA from vref in sleep, the qualifier's cells
+       leak about 0.3 uA at the fast Liberty corner, and the powerdown bench held en low from
+       time zero.
+     - medium
+     - The tap's foot is an nfet on vdd_sw. The powerdown bench powers down after a 10 us run.
+       The qualifier sits behind a header on enb, its outputs are clamped low while en is low,
+       and its clear is arm.
+     - project rows vref_sleep_current (powerdown bench) and macro_sleep_current (macro_sleep
+       bench, the routed qualifier's gates in the kit's SPICE cells, ff_hot).
+   * - 22
+     - The arm delay met its 2.2 us floor at ff_hot (2.286 us) only with the extraction's
+       plate-to-plate MIM term.
+     - medium
+     - Both RC stages now trip a pfet threshold below vdd (a strong pfet against a weak nfet),
+       which cancels most of the RC's spread, and the delay is centred in its window.
+     - project rows arm_delay (powerdown_alone, extracted, 2.2 to 3.2 us), arm_margin (at least
+       10%) and arm_latest (at most 3.2 us) on the startup bench at every corner.
+   * - 29
+     - A PTAT current into a MIM spreads about 2.5 to 1 over the corners.
+     - medium
+     - Not used. See 22.
+     - as 22.
+   * - 30
+     - When en fell on a running full-Q crystal, the motional current swung both pins about
+       0.4 V around vss through the clamps.
+     - medium
+     - The xin-to-xout switch (20/0.15) closes with the clamps and stays closed through sleep,
+       so the current circulates in the short.
+     - project rows sleep_entry_pin_min, sleep_entry_running and sleep_entry_en_fell
+       (sleep_entry bench, every corner). With the switch gated by the precharge alone, as
+       before, the same run gave -362 mV at ff_hot (plain ngspice, outside signoff).

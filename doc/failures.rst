@@ -221,3 +221,76 @@ Flow: stopped under make -j
     With MAKEFLAGS=-j2 in its environment the old script stops the same way. run_flow.py now
     drops make's own variables before it calls ORFS (a known-answer test holds this), and make
     test starts pytest in the background, so no make below signoff sees -j.
+
+Squarer: the extracted stages rang as a loop
+    With xin quiet, the extracted squarer's .noise held 98% of its noise in a 28 MHz peak, and
+    the new step bench read a second peak of 54.6% of the first at tt. At the stage boundaries
+    the second stage's output stub faced the first stage's gate stub, clk_raw's stub faced
+    out1's, and out1's track ran over the third stage. The second stage's unit is now mirrored
+    and out1 rises straight to a resistor head over the first stage. The couplings fell from
+    0.32 and 0.16 fF to about 5 and 4 aF, and the ringing reads 0% at every corner.
+
+Squarer: the noise floor misses -145 dBc/Hz at ss_cold
+    With the loop gone and the coupling at 1 pF, the model bench reads -148.6 dBc/Hz at tt and
+    -145.9 at ff_hot but -137.7 at ss_cold (both edges, estimate). There each first-stage unit
+    runs on about 0.3 uA, and the kit's res_high_po model puts half of its body capacitance
+    (about 69 fF of 138 fF for 1000 um) on out1, so the first stage's pole sits near 6 MHz and
+    its gain at 16 MHz is only 3.5. Three attempts, on the schematic first-stage deck:
+
+    1. Rf of 500 or 250 kOhm with a 22 or 32 um MIM: worse at every corner (250 kOhm and 32 um
+       gave -142.9, -131.5 and -140.4 at tt, ss_cold and ff_hot).
+    2. The first stage biased from a replica inverter, so that Rf no longer loads out1: the gain
+       at ss_cold rose to 16 but the floor fell to -142.0, -132.9 and -139.0, because nothing
+       holds the low-frequency noise down any more.
+    3. Six or eight first-stage units instead of four: six gave -148.1, -139.2 and -144.5, eight
+       -148.4, -140.7 and -144.8 but drew 47.7 uA at ff_hot, over the squarer's 45 uA. Six were
+       kept.
+
+    The best ss_cold figure, -137.7 dBc/Hz on the extracted squarer, stays in the pending list.
+    Splitting Rf into 4 or 16 series pieces read 0 to 2.5 dB worse, so the kit's lumped resistor
+    is slightly optimistic on noise.
+
+Regulator: the kick latch set itself at power-up
+    The first latch was set by sense nodes whose only pull-down is a mirror of nref. In
+    power-down and before the reference runs they float at 0.6 to 1.3 V, so the latch came up
+    set, the kick was lost and the bias took 17.5 us at ss_cold (schematic). A long nfet gated by
+    vbp, which sits at vdd until the kick, now holds the set node low. A 0.42/20 nfet for it
+    stopped the ss operating point (BSIM4 "Pclm is not positive"), so it is 0.42/16. A series
+    pfet in the kick's gate (a NOR) cost 25 to 150 ns of start-up at ss_cold, so the latch's
+    switch sits in series with the kick's pull-down instead, and its trunk is kept away from
+    ksense, whose floating level had moved the kick 60 ns.
+
+Regulator: the kick is not locked out with vref missing at ff_hot
+    With vref held at 0 V on a development copy of the law bench, the new regulator kicks once
+    and latches at tt and ss_cold, but at ff_hot it kicks twice and kgate then sits partly on
+    (0.07 to 0.6 V), because the law's current never reaches the latch's level. The old
+    regulator kicked 13 and 22 times there. The late-vref rows still pass. No fix was found yet,
+    and the case is in the pending list.
+
+Powerdown: the arm delay spread 37% over the corners
+    Compensating only the arm stage brought the spread to 1.21 at best, because the precharge
+    stage makes up about 70% of the delay. A trip at an nfet threshold compensated nothing, as
+    the threshold falls with temperature as much as it rises with process. Both stages now trip
+    about a pfet threshold below vdd (a 16/0.5 pfet against a 0.42/4 nfet), which gave a
+    spread of 1.03 on the schematic and 1.055 extracted: 2.676, 2.824 and 2.678 us at tt,
+    ss_cold and ff_hot. Extraction lengthens the delay more at ss_cold (+9%) than at ff_hot
+    (+7%), so the delay was centred on extracted figures. A single 16 um pfet finger broke
+    the well-tap distance rule (LU.3) and is now two 8 um fingers. The planted fault had to
+    change with it: 240 drawn as 420 read 3.246 us, only 1.4% over the limit, so the slip is now
+    250 drawn as 520 (3.29 to 3.44 us).
+
+Powerdown: arm leaves its window with both passives at one extreme
+    At the crossings with typical transistors and both resistors and capacitors at one extreme,
+    arm reads 2.057 us (low) and 3.364 us (high) on powerdown_alone, outside the arm_delay
+    window, because the delay follows R times C there. The arm margin on the startup bench stays
+    above 50% at both, since the bias and detectors speed up and slow down with the same
+    passives, but arm_latest misses at the high end. The case is in the pending list.
+
+Sleep bench: twenty times slower with the qualifier's gates
+    The first macro sleep bench kicked a Q = 1,000 crystal so that the logic ran, and had not
+    finished after 26 minutes at ff_hot. A 0.6 us slice took 23 s with the routed qualifier's
+    140 cells against 1.7 s without them, at the same 1300 time points, and the ringing crystal
+    held the step near 0.5 ns for the whole run. The crystal now starts at rest, so the step can
+    grow to 5 ns once the start-up has passed, and KLU replaces the sparse solver. The bench,
+    the stock flow included, takes about 4 minutes at ff_hot. The logic sees its clear released
+    but no clock in this run.

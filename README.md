@@ -12,15 +12,16 @@ runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA
              +--------------------------- xtal_core ----------------------------+
   xin ---+---|--+-> amplifier (NMOS, PMOS source, Rb, xout servo) <-- vbp --+    |
          |   |  |       |                                                   |    |
- crystal |   |  |      xout            regulator (Vittoz loop, start-up) ---+    |
+ crystal |   |  |      xout            regulator (Vittoz loop, kick latch) -+    |
          |   |  |                                                                |
   xout --+---|--+-> squarer ------------------------------> clk_raw              |
              |  +-> ready_comparator (detector, replica) <-- vref, arm           |
              |                     |                                             |
-  en --------|-> powerdown (vdd_sw, clamps, precharge, arm delay)                |
-             +---------------------|-------------------------|-------------------+
-                                   v ready                   v clk_raw
-                         clock_qualifier (count_select) --> clk_out, clk_ok
+  en --------|-> powerdown (vdd_sw, vdd_logic header, clamps, sleep short,       |
+             |              precharge, arm delay)                                |
+             +------------------|---------|--------------|-----------|-----------+
+                                v ready   v arm          v clk_raw   v vdd_logic
+                      clock_qualifier (count_select) --> clk_out, clk_ok (clamped low in sleep)
 ```
 
 ## Results
@@ -119,28 +120,33 @@ SIGNOFF OPEN while any row stands in `signoff/pending`.
 | clk_out | output | qualified clock, low until released |
 | clk_ok | output | 1 once clk_out is released |
 
-Inside the core, `clk_raw` and `ready` go to the qualifier, `vdd_sw` is the supply that powerdown
-switches for the squarer, the comparator and the servo reference, and `arm` (from powerdown) lets
-ready rise only 2.2 to 3.2 us after en (2.6 us at tt), once the bias and the detector have
-settled. These times, and the precharge times below, come from a copy of the startup bench that
-also saved arm and the precharge gate, run at each corner on the schematic.
+Inside the macro, `clk_raw` and `ready` go to the qualifier, `vdd_sw` is the supply that
+powerdown switches for the squarer, the comparator and the servo reference, and `vdd_logic` is
+the qualifier's own supply behind a header that powerdown opens with en. `arm` rises 2.5 to 2.8 us
+after en (powerdown_alone bench, extracted), once the bias and the detectors have settled, and
+it is both the gate that lets ready rise and the qualifier's clear, so that no flop leaves reset
+before its supply is up. clk_out and clk_ok are clamped low while en is low.
 
 ## Operation
 
 When en rises, the regulator starts at zero amplitude and gives the amplifier its largest
-current (266 uA at tt on the startup bench of the CI run above, extracted blocks). For 1.5 to 2.1 us the precharge
-shorts xin to xout and Rb, so the gate lands on its bias at once. The amplitude then grows. The
-regulator's own peak detector, on a capacitive divider of xin, is weighed against a replica at
-vref, and a gain stage drives a weak-inversion law that cuts the amplifier current until the
-amplitude sits near 400 mV. A slow servo holds the xout mean at 0.443 vdd, so the drain keeps
-its headroom at 1.62 V. ready rises when the ready comparator's detector passes vref, and only
-while vref itself is present. The qualifier then counts 16 << count_select cycles of clk_raw and
-opens its gate during a low phase, so clk_out starts with a whole pulse. With en low, vbp is held
-at vdd, xin, xout, clk_raw and ready are held at vss, and vdd_sw is off.
+current (about 265 uA at tt on the startup bench, extracted blocks). For about 1.9 us the
+precharge shorts xin to xout and Rb, so the gate lands on its bias at once. The amplitude then
+grows. The regulator's own peak detector, on a capacitive divider of xin, is weighed against a
+replica at vref, and a gain stage drives a weak-inversion law that cuts the amplifier current
+until the amplitude sits near 400 mV. The vbp kick that speeds the start fires once, and a
+latch then holds it off until the next enable. A slow servo holds the xout mean at 0.443 vdd,
+so the drain keeps its headroom at 1.62 V. ready rises when the ready comparator's detector
+passes vref, and only while vref itself is present. The qualifier then counts
+16 << count_select cycles of clk_raw and opens its gate during a low phase, so clk_out starts
+with a whole pulse.
 
-When en falls, the qualifier lets a clk_out pulse in progress finish, but powerdown clamps
-clk_raw at once, so the last pulse of the macro can still be short. Move the system clock off
-clk_out before clearing en.
+When en falls, the clamps hold vbp at vdd and xin, xout, clk_raw, ready, clk_out and clk_ok at
+vss, vdd_sw and vdd_logic switch off, and the xin-to-xout switch closes, so the crystal's
+motional current, which runs on for about a millisecond at full Q, circulates in that short
+instead of swinging the pins below vss. The ready comparator's vref tap opens with vdd_sw. arm
+falls at once and clears the qualifier, and powerdown clamps clk_raw, so the last pulse of the
+macro can still be short. Move the system clock off clk_out before clearing en.
 
 ## Set-up and use
 
