@@ -160,9 +160,10 @@ Two commands do all the set-up on a fresh machine:
 Other targets: `make restart` runs the full-Q restart bench alone at tt (about 20 minutes),
 `make logic` the qualifier's bench, `make flow` the stock OpenROAD flow on the qualifier (about
 2 minutes), `make layout` the GDS of the drawn blocks in `build/gds`, `make crossings` the
-crossings of `doc/crossings.rst` (about 12 minutes on eight cores), and `make datasheet` the
-sweeps and plots of the datasheet's curves (about 25 minutes, two runs at a time). CI runs the
-first four inside `signoff run`.
+crossings of `doc/crossings.rst` (about 12 minutes on eight cores), `make vref-window` the ready
+trip at every corner and the top bench at tt with vref at 190 and 210 mV (about 15 minutes), and
+`make datasheet` the sweeps and plots of the datasheet's curves (about 25 minutes, two runs at a
+time). CI runs the first four inside `signoff run`.
 
 CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and the Debian
 packages it needs, then runs `make test`, which starts pytest beside `signoff run` on every
@@ -185,9 +186,9 @@ against the specification's limits.
 | cells | one hand-written subcircuit a block, and `xtal_core.spice`, which wires them |
 | layout | `draw.py` and one drawing script a block, the device functions, the finger merge for the core's benches, and the plot script |
 | rtl | `clock_qualifier.sv` |
-| benches | ngspice decks, the bench crystal, the co-simulation wrapper, the top bench's measurement script, and the qualifier's bench in `logic/` |
-| flow | the ORFS configuration and script for the qualifier |
-| signoff | `lemxtalclock.toml`, `restart.toml`, `vref_late.toml` and `low_supply.toml` with the core's cells, benches and a copy of the locked corners shared in `include/`, one configuration a drawn block, the specification's limits, and `pending` |
+| benches | ngspice decks, the bench crystal, the co-simulation wrapper, the measurement scripts of the top, step and sleep benches, the macro sleep bench, and the qualifier's bench in `logic/` |
+| flow | the ORFS configuration and script for the qualifier, and the writer of its routed gate-level netlist in the kit's SPICE cells |
+| signoff | `lemxtalclock.toml`, `restart.toml`, `vref_late.toml`, `low_supply.toml` and `sleep.toml` with the core's cells, benches and a copy of the locked corners shared in `include/`, one configuration a drawn block, the specification's limits, and `pending` |
 | sweeps | the crossings and datasheet configurations, run outside CI |
 | model | the model: sample files, ffx fit, active learning, envelope, and the bench's simulation side |
 | doc | the datasheet, design review, design failures, crossings, and the plots with their script |
