@@ -145,3 +145,34 @@ which ready rises while the envelope is still growing, which we take to be the c
 cut's 227 mV at ss, 85 C, 1.62 V now reads 216.3 mV there. The peak supply current after en is
 the whole macro's (the startup bench's inrush_ua), and reaches 1.22 mA at tt with low passives.
 Its duration was not measured.
+
+The kick latch and the new arm
+------------------------------
+
+After the kick latch and the new arm delay, the law and startup benches were run again at the
+five crossings (signoff sim of ``sweeps/crossings.toml``, 2026-12-25, extracted blocks). The law
+kicks once at every crossing, with set points from 398.5 to 417.6 mV. The startup bench gives
+these arm figures on the merged design (07:35 UTC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bias within 5% (us)
+     - arm (us)
+     - arm margin (%)
+   * - tt, high passives
+     - 1.43
+     - 3.36
+     - 134
+   * - tt, low passives
+     - 1.27
+     - 2.06
+     - 62
+
+With typical transistors and both passives at one extreme, arm follows R times C. It then
+rises after 3.2 us with high passives and before 2.2 us with low ones, outside the window that
+arm_delay and arm_latest hold at the three corners, while the margin to the settled bias stays
+above 60%. The case is in the pending list. The other three crossings were run for the arm on
+powerdown_alone alone (2.27 to 3.09 us, inside the window), and the law bench's figures at them
+came from the regulator before the powerdown changes.

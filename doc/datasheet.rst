@@ -4,26 +4,27 @@ lemxtalclock datasheet
 lemxtalclock is a 16 MHz Pierce crystal-oscillator hard macro for a microcontroller on SKY130.
 One NMOS sustains the crystal from a PMOS current source. A Vittoz-style regulator cuts that
 current as the amplitude grows, so the XIN amplitude settles near 400 mV peak at every corner
-(385.8 to 411.6 mV in the CI run named under Sources and runs, extracted blocks).
+(385.9 to 410.6 mV in the CI run named under Sources and runs, extracted blocks).
 A self-biased inverter squares the XIN sine into clk_raw, an amplitude-ready comparator reports
 when the XIN peak passes 200 mV, and a standard-cell qualifier releases the clock only after
-ready has held for a programmed number of cycles. With en low the macro draws about 0.4 nA
-at ff_hot (powerdown bench, same run).
+ready has held for a programmed number of cycles. With en low the macro draws about 3.2 nA
+at ff_hot, vdd and vref together, routed qualifier included (macro_sleep bench, same run).
 
 .. code-block:: text
 
                  +--------------------------- xtal_core ----------------------------+
       xin ---+---|--+-> amplifier (NMOS, PMOS source, Rb, xout servo) <-- vbp --+    |
              |   |  |       |                                                   |    |
-     crystal |   |  |      xout            regulator (Vittoz loop, start-up) ---+    |
+     crystal |   |  |      xout            regulator (Vittoz loop, kick latch) -+    |
              |   |  |                                                                |
       xout --+---|--+-> squarer ------------------------------> clk_raw              |
                  |  +-> ready_comparator (detector, replica) <-- vref, arm           |
                  |                     |                                             |
-      en --------|-> powerdown (vdd_sw, clamps, precharge, arm delay)                |
-                 +---------------------|-------------------------|-------------------+
-                                       v ready                   v clk_raw
-                             clock_qualifier (count_select) --> clk_out, clk_ok
+      en --------|-> powerdown (vdd_sw, vdd_logic header, clamps, sleep short,       |
+                 |              precharge, arm delay)                                |
+                 +------------------|---------|--------------|-----------|-----------+
+                                    v ready   v arm          v clk_raw   v vdd_logic
+                          clock_qualifier (count_select) --> clk_out, clk_ok (clamped low in sleep)
 
 Ports
 -----
@@ -67,8 +68,9 @@ The macro must be used by these rules:
 - vref must be valid before en rises. The amplitude is regulated to about twice vref. Without
   vref, ready and clk_ok stay low, and they rise once vref arrives.
 - count_select must be static while en is high.
-- The system clock must be moved off clk_out before en is cleared. The qualifier lets a clk_out
-  pulse in progress finish, but powerdown clamps clk_raw as soon as en falls, so the last pulse
+- vref should lie between 195 and 210 mV (see vref window).
+- The system clock must be moved off clk_out before en is cleared. arm falls as soon as en
+  does and clears the qualifier, and powerdown clamps clk_raw and clk_out, so the last pulse
   of the macro can be short.
 
 Operating conditions
@@ -107,27 +109,123 @@ Every figure there is inside its limit (Crossings, in this folder).
 Operation
 ---------
 
-When en rises, powerdown switches vdd_sw on and releases its clamps. The regulator starts at
-zero amplitude and gives the amplifier its largest current (266 uA at tt, startup bench of the
-CI run, extracted). For its first 1.5 to 2.1 us the precharge shorts xin to xout and to Rb, so
-the gate lands on its bias at once. The amplitude then grows with a time constant of
-2 Lm / (Rneg - Rm), about 160 us at full Q (the model's small-signal Rneg of 286 ohm at tt). The
-regulator's peak detector weighs a divider of xin against a replica at vref and cuts the
-amplifier current until the amplitude sits near 400 mV. ready may rise only after powerdown's
-arm, 2.2 to 3.2 us after en, and then rises once the XIN peak passes 200 mV. The qualifier
-synchronises ready to clk_raw, counts 16 << count_select cycles, and opens its gate during a
-low phase of clk_raw, so clk_out starts with a whole pulse. If ready falls before release, the
-count restarts. The precharge and arm times come from a copy of the startup bench that also
-saved the arm and precharge nodes, run at each corner on the schematic before the blocks were drawn;
-that copy is not in the repository.
+When en rises, powerdown switches vdd_sw and the qualifier's supply vdd_logic on and releases
+its clamps. The regulator starts at zero amplitude and gives the amplifier its largest current
+(266 uA at tt, startup bench of the CI run, extracted). The vbp kick pulls the mirror down once,
+and a latch then holds it off until the next enable. For about 1.9 us the precharge shorts xin
+to xout and to Rb, so the gate lands on its bias at once. The amplitude then grows with a time
+constant of 2 Lm / (Rneg - Rm), about 160 us at full Q. The regulator's peak detector weighs a
+divider of xin against a replica at vref and cuts the amplifier current until the amplitude
+sits near 400 mV. arm rises 2.7 to 2.8 us after en (startup bench), at least 60% later than the
+bias settles, and releases both the ready gate and the qualifier's clear. ready then rises once
+the XIN peak passes 200 mV. The qualifier synchronises ready to clk_raw, counts
+16 << count_select cycles, and opens its gate during a low phase of clk_raw, so clk_out starts
+with a whole pulse. If ready falls before release, the count restarts.
 
-With en low, vbp is held at vdd, xin, xout, clk_raw and ready are held at vss, and vdd_sw is
-off. The supply current is then 0.00036 uA at ff_hot (powerdown bench of the CI run).
+When en falls, vbp is held at vdd, xin, xout, clk_raw, ready, clk_out and clk_ok are held at
+vss, and vdd_sw and vdd_logic are off. The xin-to-xout switch closes with the clamps and stays
+closed through sleep, so the crystal's motional current, which runs on for about a millisecond
+at full Q, circulates in the short. In the sleep_entry bench (full-Q crystal running near
+385 mV when en falls) neither pin goes below -32 mV at any corner, where the clamps alone let
+them swing to about -0.36 V. The ready comparator's vref tap opens with vdd_sw.
 
-The in-rush after enable comes from the precharge and the bias start-up. The startup bench
-(amplifier, regulator and powerdown, extracted, with the crystal at rest) samples the supply
-current on a 2 ns step, and in the CI run its peak is 1209 uA at tt, 797 uA at ss_cold and 1581 uA at ff_hot. The squarer
-and the ready comparator are not in that bench.
+Sleep current, ff_hot (1.98 V, 85 C), 25 us after en falls from a run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Current
+     - Figure
+     - Bench
+   * - analog macro, vdd (specification's row)
+     - 0.41 nA
+     - powerdown
+   * - vref pin, either sign
+     - 1.2 nA
+     - powerdown
+   * - whole macro, vdd and vref, routed qualifier's gates behind its header
+     - 3.2 nA
+     - macro_sleep
+   * - of which the qualifier's gates
+     - 1.6 nA
+     - macro_sleep
+   * - the qualifier's gates on vdd, with no header (before the header was added)
+     - 18.5 nA
+     - macro_sleep
+
+The macro_sleep bench takes the qualifier from the stock flow's routed result (fillers and taps
+included) as a netlist of the kit's SPICE cells. In that run the crystal starts at rest, so the
+logic sees its clear released but no clock. The kit's fast Liberty corner (100 C, 1.95 V) puts
+the qualifier's leakage near 0.5 uA, which is why it sits behind a header although the SPICE
+figure at 85 C is 18.5 nA.
+
+The in-rush after enable comes from the power switches charging vdd_sw and vdd_logic and from
+the bias start-up. The startup bench (amplifier, regulator, squarer, ready comparator and
+powerdown as in the core, extracted, crystal at rest, the qualifier's supply as 360 kOhm and
+1 pF) gives it three ways:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - In-rush after en
+     - tt
+     - ss_cold
+     - ff_hot
+   * - charge in the first microsecond (nC)
+     - 0.070
+     - 0.021
+     - 0.252
+   * - largest mean over 100 ns (uA)
+     - 322
+     - 212
+     - 522
+   * - peak on the 2 ns step (uA)
+     - 2362
+     - 1650
+     - 2960
+
+The peak lasts well under a nanosecond and is the power switches charging their supplies. The
+100 ns mean is the start-up kick and the precharge.
+
+vref window
+~~~~~~~~~~~
+
+The amplitude is set by vref (about 2.3 mV of XIN per mV of vref at tt) and so is the ready
+trip. The top bench at tt and the ready-trip bench at every corner were run once with vref at
+190 and 210 mV (``make vref-window``, 2026-12-25, outside CI):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - vref 190 mV
+     - 200 mV
+     - vref 210 mV
+   * - steady XIN amplitude, top bench, tt (mV)
+     - 373.5
+     - 397.2
+     - 420.6
+   * - ready trip, slow ramp, tt (mV)
+     - 188.3
+     - 199.1
+     - 209.9
+   * - ready trip, slow ramp, ss_cold (mV)
+     - 184.2
+     - 194.1
+     - 204.1
+   * - ready trip, slow ramp, ff_hot (mV)
+     - 190.3
+     - 201.8
+     - 213.1
+
+The amplitude stays far inside 300 to 600 mV over the whole window. The trip is what limits
+it. With the mismatch spread of the trip at 200 mV (6.8 mV below and 5.9 mV above the corner
+figure, 10 samples a corner), vref from 195 to 210 mV keeps the ready trip within 180 to
+220 mV at every corner, and 190 mV keeps it there at the corners without mismatch. vref must
+also stay above the vref-present threshold of 135 to 165 mV.
 
 Electrical characteristics
 --------------------------
@@ -157,89 +255,124 @@ Sources and runs.
      - extracted
      - top
    * - Steady XIN amplitude, peak (mV)
-     - 385.8 (ss_cold)
+     - 385.9 (ss_cold)
      - 397.2
-     - 411.6 (ff_hot)
+     - 410.6 (ff_hot)
      - 300 to 600
      - extracted
      - top
    * - Envelope ripple over the last 20 us (%)
-     - 0.0011 (ff_hot)
+     - 0.0010 (ff_hot)
      - 0.0017
-     - 0.0025 (ss_cold)
+     - 0.0017 (tt)
      - at most 5
      - extracted
      - top
    * - Envelope overshoot after the kick (%)
-     - 0.0007 (ff_hot)
-     - 0.0012
-     - 0.0015 (ss_cold)
+     - 0.0005 (ff_hot)
+     - 0.0008
+     - 0.0009 (ss_cold)
      - at most 10 (project)
      - extracted
      - top
    * - Running supply current (uA)
-     - 147.4 (ss_cold)
-     - 159.2
-     - 188.2 (ff_hot)
+     - 152.4 (ss_cold)
+     - 165.2
+     - 198.8 (ff_hot)
      - at most 250 at tt
      - extracted
      - top
    * - xout trough at each corner's supply (mV)
-     - 240.3 (ss_cold)
-     - 310.5
-     - 374.8 (ff_hot)
+     - 239.9 (ss_cold)
+     - 310.1
+     - 374.9 (ff_hot)
      - at least 150 (project)
      - extracted
      - top
    * - xout trough at 1.62 V (mV)
-     - 215.0 (ff_hot)
-     - 231.0
-     - 240.3 (ss_cold)
+     - 214.3 (ff_hot)
+     - 230.5
+     - 239.9 (ss_cold)
      - at least 150 (project)
      - extracted
      - top
    * - Lowest xin at 1.62 V (mV)
-     - -153.3 (ff_hot)
-     - -81.6
-     - -8.8 (ss_cold)
+     - -153.0 (ff_hot)
+     - -81.7
+     - -8.7 (ss_cold)
      - at least -300 (project)
      - extracted
      - top
    * - xout crest below vdd at 1.62 V (mV)
-     - 467.4 (ff_hot)
-     - 483.3
-     - 493.1 (ss_cold)
+     - 467.6 (ff_hot)
+     - 482.8
+     - 492.7 (ss_cold)
      - at least 250 (project)
      - extracted
      - top
    * - Negative resistance at 16 MHz, start-up bias (ohm)
-     - 269.1 (ss_cold)
-     - 291.1
-     - 323.9 (ff_hot)
+     - 268.7 (ss_cold)
+     - 294.6
+     - 312.5 (ff_hot)
      - at least 200
      - extracted
      - negres
    * - Amplifier current at start-up (uA)
      - 188.0 (ss_cold)
-     - 265.6
-     - 356.1 (ff_hot)
+     - 265.5
+     - 355.7 (ff_hot)
      -
      - extracted
      - startup
    * - Amplifier bias within 5% after en (us)
      - 1.13 (ff_hot)
-     - 1.41
-     - 1.88 (ss_cold)
+     - 1.36
+     - 1.74 (ss_cold)
      - at most 5
      - extracted
      - startup
-   * - Peak supply current after en, amplifier, regulator and powerdown (uA)
-     - 797 (ss_cold)
-     - 1209
-     - 1581 (ff_hot)
+   * - In-rush charge in the first microsecond after en (nC)
+     - 0.021 (ss_cold)
+     - 0.070
+     - 0.252 (ff_hot)
      -
      - extracted
      - startup
+   * - In-rush, largest mean over 100 ns (uA)
+     - 212 (ss_cold)
+     - 322
+     - 522 (ff_hot)
+     -
+     - extracted
+     - startup
+   * - Peak supply current after en, 2 ns step (uA)
+     - 1650 (ss_cold)
+     - 2362
+     - 2960 (ff_hot)
+     -
+     - extracted
+     - startup
+   * - arm after en (us)
+     - 2.68 (tt)
+     - 2.68
+     - 2.82 (ss_cold)
+     - at most 3.2 (project)
+     - extracted
+     - startup
+   * - arm later than the settled bias and detectors (%)
+     - 62.6 (ss_cold)
+     - 97.2
+     - 137.4 (ff_hot)
+     - at least 10 (project)
+     - extracted
+     - startup
+   * - arm after en, powerdown alone (us)
+     - 2.68 (tt)
+     - 2.68
+     - 2.82 (ss_cold)
+     - 2.2 to 3.2 (project)
+     - extracted
+     - powerdown_alone
    * - xout mean at start-up bias (mV)
      - 720.4 (ss_cold)
      - 800.3
@@ -261,38 +394,45 @@ Sources and runs.
      - at most 20
      - extracted
      - servo
+   * - vbp kicks after the first, XIN ramp to 650 mV (count)
+     - 0 (tt)
+     - 0
+     - 0 (ff_hot)
+     - 0 (project)
+     - extracted
+     - regulator_law
    * - Regulator law set point (mV)
-     - 404.7 (tt)
-     - 404.7
-     - 410.6 (ff_hot)
+     - 405.0 (tt)
+     - 405.0
+     - 410.8 (ff_hot)
      - 360 to 440 (project)
      - extracted
      - regulator_law
    * - Law set point over 20 mismatch samples a corner (mV)
-     - 390.5 (tt)
+     - 395.3 (tt)
      -
-     - 422.0 (ff_hot)
+     - 426.7 (ff_hot)
      - 360 to 440 (project)
      - extracted
      - regulator_law
    * - Duty cycle at 300 mV peak (%)
-     - 48.63 (ss_cold)
-     - 49.94
-     - 50.25 (ff_hot)
+     - 48.91 (ss_cold)
+     - 50.03
+     - 50.18 (ff_hot)
      - 45 to 55
      - extracted
      - squarer
    * - Duty cycle over 30 mismatch samples a corner (%)
-     - 47.29 (ss_cold)
+     - 47.97 (ss_cold)
      -
-     - 51.45 (ff_hot)
+     - 50.82 (tt)
      - 45 to 55
      - extracted
      - squarer
    * - Squarer supply current (uA)
-     - 1.88 (ss_cold)
-     - 5.35
-     - 29.11 (ff_hot)
+     - 2.03 (ss_cold)
+     - 6.45
+     - 37.07 (ff_hot)
      - at most 45 (project)
      - extracted
      - squarer
@@ -303,37 +443,44 @@ Sources and runs.
      - every run (project)
      - extracted
      - squarer
+   * - Squarer ringing after a 2 mV step on xin, second peak against the first (%)
+     - 0 (tt)
+     - 0
+     - 0 (ff_hot)
+     - at most 10 (project)
+     - extracted
+     - squarer_step
    * - Ready trip on a slow ramp, XIN peak (mV)
-     - 194.4 (ss_cold)
-     - 199.4
-     - 202.1 (ff_hot)
+     - 194.1 (ss_cold)
+     - 199.1
+     - 201.8 (ff_hot)
      - 180 to 220 (project)
      - schematic
      - ready_trip
    * - Ready trip over 10 mismatch samples a corner (mV)
-     - 186.1 (ss_cold)
+     - 187.3 (ss_cold)
      -
-     - 206.5 (ff_hot)
+     - 207.7 (ff_hot)
      - 180 to 220 (project)
      - schematic
      - ready_trip
    * - Ready hysteresis (mV)
      - 27.7 (ss_cold)
-     - 35.7
+     - 35.8
      - 38.7 (ff_hot)
      - 10 to 60 (project)
      - schematic
      - ready_trip
    * - Ready after en, full-Q crystal ringing at 100 mV (us)
      -
-     - 197.2
+     - 198.7
      -
      -
      - extracted
      - restart
    * - XIN peak at the first ready in that restart, one rise (mV)
      -
-     - 193.6
+     - 193.2
      -
      - 180 to 220 (project)
      - extracted
@@ -346,51 +493,79 @@ Sources and runs.
      - extracted
      - vref_late
    * - Ready after vref arrives, vref held at 0 V for 30 us (us)
-     - 8.36 (ff_hot)
-     - 10.00
-     - 23.20 (ss_cold)
+     - 10.32 (ff_hot)
+     - 10.72
+     - 13.38 (ss_cold)
      -
      - extracted
      - vref_late
    * - Power-down supply current (uA)
      -
      -
-     - 0.00036 (ff_hot)
+     - 0.00043 (ff_hot)
      - at most 0.5 at ff_hot
      - extracted
      - powerdown
+   * - vref pin current in sleep (nA)
+     -
+     -
+     - 1.17 (ff_hot)
+     - at most 10 (project)
+     - extracted
+     - powerdown
+   * - Whole macro in sleep, vdd and vref, routed qualifier's gates included (uA)
+     -
+     -
+     - 0.0032 (ff_hot)
+     - at most 0.5 (project)
+     - extracted
+     - macro_sleep
+   * - Lowest xin or xout when en falls on a running full-Q crystal (mV)
+     - -31.7 (ff_hot)
+     - -28.6
+     - -28.2 (ss_cold)
+     - at least -300 (project)
+     - extracted
+     - sleep_entry
    * - Enable to qualified clock from 1 mV, full Q, count 2048 (ms)
-     - 0.987 (ff_hot)
-     - 1.124
-     - 1.408 (ss_cold)
+     - 0.986 (ff_hot)
+     - 1.109
+     - 1.353 (ss_cold)
      - at most 3
      - model
      - model
    * - Model against transistor XIN amplitude, Q = 1,000 (%)
-     - 0.30 (tt)
-     - 0.30
-     - 2.50 (ff_hot)
+     - 3.38 (ff_hot)
+     - 3.64
+     - 4.89 (ss_cold)
      - at most 10
      - model
      - model
-   * - Phase-noise floor at 1 MHz offset (dBc/Hz)
+   * - Phase-noise floor at 1 MHz offset, both edges (dBc/Hz)
+     - -149.0 (tt)
+     - -149.0
+     - -137.2 (ss_cold)
+     - at most -145 (stretch at tt, project at every corner, pending at ss_cold)
+     - model, estimate
+     - model
+   * - Phase-noise floor at 1 MHz offset, rising edges only (dBc/Hz)
+     - -146.0 (tt)
+     - -146.0
+     - -134.2 (ss_cold)
      -
-     - -133.8
-     -
-     - at most -145 (stretch)
      - model, estimate
      - model
    * - Squarer duty at the model's steady amplitude (%)
-     - 48.62 (ss_cold)
-     - 49.95
-     - 50.16 (ff_hot)
+     - 49.10 (ss_cold)
+     - 50.13
+     - 50.17 (ff_hot)
      - 45 to 55 (project)
      - model
      - model
    * - Squarer duty at the model's amplitude when clk_out is released (%)
-     - 48.81 (ss_cold)
-     - 49.99
-     - 50.27 (ff_hot)
+     - 48.89 (ss_cold)
+     - 50.02
+     - 50.19 (ff_hot)
      - 45 to 55 (project)
      - model
      - model
@@ -463,7 +638,11 @@ The curves are drawn by ``doc/plots/datasheet.py`` from the runs of ``make datas
 again with the target's own command line. The amplifier, regulator, squarer and
 powerdown are extracted in every one of them, and the ready comparator is a schematic where the
 deck includes it. The model bench of that run predated the Rneg table of the CI run, and its
-bias settling, growth and time to clock are the same as in the CI run.
+bias settling, growth and time to clock are the same as in the CI run. The amplitude, duty and
+Rneg curves still come from those runs, on the blocks as they were drawn then (the squarer with
+its 200 fF coupling, the regulator without its kick latch). The phase-noise and start-up
+envelope curves were redrawn with ``--only noise envelope`` from the phase_noise run of 08:25 UTC
+and the model bench's signoff sim of 07:32 UTC on 2026-12-25, on the blocks as now drawn.
 
 .. image:: plots/amplitude_temperature.png
    :width: 80%
@@ -474,8 +653,8 @@ because the regulator's set point follows vref, not the thermal voltage.
 .. image:: plots/startup_envelope.png
    :width: 80%
 
-The full-Q start-up from 1 mV, from the model. ready trips at 0.996 ms and the clock is
-released 2048 cycles later, at 1.124 ms.
+The full-Q start-up from 1 mV, from the model. ready trips at 0.981 ms and the clock is
+released 2048 cycles later, at 1.109 ms.
 
 .. image:: plots/duty_amplitude.png
    :width: 80%
@@ -493,16 +672,44 @@ each with the target's configuration and corner.
 
 Small-signal Rneg at 16 MHz against the sustaining transistor's bias, forced through its mirror.
 Rneg peaks at about 396 ohm near 740 uA and falls beyond it, as in any Pierce stage. The
-start-up bias of 266 uA sits on the rising side, at 291 ohm.
+start-up bias of 266 uA sits on the rising side, at 295 ohm (negres bench of the CI run).
 
 .. image:: plots/phase_noise.png
    :width: 80%
 
-The phase-noise estimate. The squarer's first stage samples its own wideband noise at every
-crossing, which gives -133.8 dBc/Hz at every offset and dominates. The additive noise at xin is
--168.9 dBc/Hz at 1 MHz. Below about 20 kHz the linear ``.noise`` run shows the crystal's
-resonance at the start-up bias, which the oscillating loop does not have, so the plot marks
-those points and carries the floor on instead.
+The phase-noise estimate at tt, from the datasheet's phase_noise run (signoff sim of
+sweeps/datasheet.toml at tt_27, 08:25 UTC on 2026-12-25) and the model bench's amplitude of
+412 mV (signoff sim at tt, 07:32 UTC). The squarer's first stage samples its own wideband noise
+at every crossing. Its .noise run takes the first stage of the extracted squarer alone, with the
+later stages' outputs held at AC ground so that no loop forms, and gives sigma = 83 uV at xin.
+For a spectrum of clk_out, which counts both edges, that folds in as sigma^2 / (2 A^2 f0),
+-149.0 dBc/Hz, and it dominates. A user that clocks on rising edges only sees sigma^2 / (A^2 f0),
+3 dB more, -146.0 dBc/Hz. The additive noise at xin is taken with the core at its running
+amplifier current (141 uA, set through vref's DC in the .noise deck) and is about -172.6 dBc/Hz
+at 1 MHz. Below about 20 kHz the linear run shows the crystal's resonance, which the
+oscillating loop does not have, so the plot marks those points and carries the floor on instead.
+
+Both floors at every corner (model bench, estimates, dBc/Hz):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Floor at 1 MHz
+     - tt
+     - ss_cold
+     - ff_hot
+   * - both edges (spectrum of clk_out)
+     - -149.0
+     - -137.2
+     - -146.0
+   * - rising edges only
+     - -146.0
+     - -134.2
+     - -143.0
+
+At ss_cold each first-stage unit runs on about 0.3 uA and its pole sits near 6 MHz, so the
+floor misses -145 dBc/Hz there. That row is in the pending list.
 
 Layout
 ------
@@ -520,11 +727,11 @@ qualifier's standard cells are not drawn, since the specification lays out the o
    * - amplifier
      - 4197
    * - regulator
-     - 20414
+     - 24394
    * - squarer
-     - 1275
+     - 2528
    * - powerdown
-     - 12157
+     - 15906
 
 .. image:: plots/layout_amplifier.png
    :width: 45%
@@ -551,5 +758,6 @@ A figure's source is one of these:
   OpenROAD flow on sky130hd.
 
 Every figure in the tables, unless its row says otherwise, comes from the clean-clone CI run
-of 2026-12-25, 02:20 to 02:45 UTC (``.ci/run`` on commit 1ad834c, exit 0, SIGNOFF PASS
-on every configuration in ``signoff/``). The curves name their own runs.
+of 2026-12-25, 08:19 to 08:44 UTC (``.ci/run`` on commit a8e7908, exit 0, SIGNOFF PASS on every
+configuration in ``signoff/`` but ``lemxtalclock``, which ends SIGNOFF OPEN on the one row in
+the pending list). The curves name their own runs.

@@ -231,8 +231,9 @@ Squarer: the extracted stages rang as a loop
     0.32 and 0.16 fF to about 5 and 4 aF, and the ringing reads 0% at every corner.
 
 Squarer: the noise floor misses -145 dBc/Hz at ss_cold
-    With the loop gone and the coupling at 1 pF, the model bench reads -148.6 dBc/Hz at tt and
-    -145.9 at ff_hot but -137.7 at ss_cold (both edges, estimate). There each first-stage unit
+    With the loop gone and the coupling at 1 pF, the model bench reads -149.0 dBc/Hz at tt and
+    -146.0 at ff_hot but -137.2 at ss_cold (both edges, estimate, clean-clone CI run of 08:19 UTC
+    on 2026-12-25). There each first-stage unit
     runs on about 0.3 uA, and the kit's res_high_po model puts half of its body capacitance
     (about 69 fF of 138 fF for 1000 um) on out1, so the first stage's pole sits near 6 MHz and
     its gain at 16 MHz is only 3.5. Three attempts, on the schematic first-stage deck:
@@ -246,7 +247,7 @@ Squarer: the noise floor misses -145 dBc/Hz at ss_cold
        -148.4, -140.7 and -144.8 but drew 47.7 uA at ff_hot, over the squarer's 45 uA. Six were
        kept.
 
-    The best ss_cold figure, -137.7 dBc/Hz on the extracted squarer, stays in the pending list.
+    The best ss_cold figure, -137.2 dBc/Hz on the extracted squarer, stays in the pending list.
     Splitting Rf into 4 or 16 series pieces read 0 to 2.5 dB worse, so the kit's lumped resistor
     is slightly optimistic on noise.
 

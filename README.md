@@ -2,7 +2,7 @@
 
 lemxtalclock is a 16 MHz Pierce crystal-oscillator hard macro for a microcontroller on SKY130.
 A single NMOS sustains the crystal, a Vittoz-style regulator trims its current so that the
-amplitude settles between 386 and 412 mV at every corner (top bench, drawn blocks extracted,
+amplitude settles between 386 and 411 mV at every corner (top bench, drawn blocks extracted,
 CI run below),
 a self-biased inverter squares the XIN sine,
 and a SystemVerilog qualifier releases the clock only after the amplitude has been good for a programmed number of cycles. It
@@ -28,77 +28,85 @@ runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA
 
 The amplitude is set by a peak detector on a divider of xin weighed against a vref replica,
 with a gain stage ahead of a weak-inversion law, so it is flat over temperature. The figures
-below come from the clean-clone CI run of 2026-12-25 on commit 1ad834c (`.ci/run`, 02:20 to
-02:45 UTC, exit 0, SIGNOFF PASS for every configuration: `lemxtalclock`, `restart`, `vref_late`,
-`low_supply`, and the amplifier, regulator, squarer and powerdown), read from their
-`spec/values.csv` and bench logs. Every figure that the 2026-12-24 run of 23:57 UTC also made
-is the same in both, apart from wall times. In that run the amplifier,
-regulator, squarer and powerdown are simulated from their extracted layouts (capacitance
-only). The ready comparator and the qualifier's standard cells have no layout, so signoff
-labels most of these runs "schematic". Lines marked otherwise name their own run. The
-crossings are in `doc/crossings.rst`.
+below come from the clean-clone CI run of 2026-12-25 on commit a8e7908 (`.ci/run`, 08:19 to
+08:44 UTC, exit 0), read from each configuration's `spec/values.csv` and bench logs. Every
+configuration ends SIGNOFF PASS except `lemxtalclock`, which ends SIGNOFF OPEN on the one row
+in `signoff/pending` (phase_noise_corners at ss_cold). In that run the amplifier, regulator,
+squarer and powerdown are simulated from their extracted layouts (capacitance only). The ready
+comparator and the kit's standard cells in the benches have no layout, so signoff labels most
+of these runs "schematic". Lines marked otherwise name their own run. The crossings are in
+`doc/crossings.rst`.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| negative resistance at 16 MHz, start-up bias | at least 200 ohm | 291.1 | 269.1 | 323.9 | negres |
-| amplifier bias within 5% after enable | at most 5 us | 1.41 | 1.88 | 1.13 | startup |
-| macro peak supply current after enable (information, signoff sim at 18:52 UTC) | none | 1209 uA | 797 uA | 1581 uA | startup |
+| negative resistance at 16 MHz, start-up bias | at least 200 ohm | 294.6 | 268.7 | 312.5 | negres |
+| amplifier bias within 5% after enable | at most 5 us | 1.36 | 1.74 | 1.13 | startup |
+| arm after enable (project) | at most 3.2 us | 2.68 | 2.82 | 2.68 | startup |
+| arm against the settled bias and detectors (project) | at least 10% later | 97.2 | 62.6 | 137.4 | startup |
+| in-rush: charge in the first 1 us / largest 100 ns mean / peak (information) | none | 0.070 nC / 322 / 2360 uA | 0.021 nC / 212 / 1650 uA | 0.252 nC / 522 / 2960 uA | startup |
 | xout servo undershoot after a 2 uA step | at most 20% | 2.22 | 0.89 | 1.41 | servo |
 | qualified clock frequency, Q = 1,000 crystal | 15.9 to 16.3 MHz | 16.096 | 16.096 | 16.096 | top |
-| steady XIN amplitude, peak | 300 to 600 mV | 397.2 | 385.8 | 411.6 | top |
-| envelope ripple over the last 20 us | at most 5% | 0.0017 | 0.0025 | 0.0011 | top |
-| envelope overshoot after the kick (project) | at most 10% | 0.0012 | 0.0015 | 0.0007 | top |
-| running supply current | at most 250 uA at tt | 159.2 | | | top |
-| xout trough, corner supply / 1.62 V (project) | at least 150 mV | 310.5 / 231.0 | 240.3 | 374.8 / 215.0 | top |
-| lowest xin, corner supply / 1.62 V (project) | at least -300 mV | -84.2 / -81.6 | -8.8 | -155.3 / -153.3 | top |
-| xout crest below vdd, corner supply / 1.62 V (project) | at least 250 mV | 581.9 / 483.3 | 493.1 | 668.6 / 467.4 | top |
-| duty cycle at 300 mV | 45 to 55% | 49.94 | 48.63 | 50.25 | squarer |
-| duty cycle over 30 mismatch samples | 45 to 55% | 49.18 to 51.30 | 47.29 to 50.31 | 49.48 to 51.45 | squarer |
-| squarer current (project) | at most 45 uA | 5.35 | 1.88 | 29.11 | squarer |
+| steady XIN amplitude, peak | 300 to 600 mV | 397.2 | 385.9 | 410.6 | top |
+| envelope ripple over the last 20 us | at most 5% | 0.0017 | 0.0017 | 0.0010 | top |
+| envelope overshoot after the kick (project) | at most 10% | 0.0008 | 0.0009 | 0.0005 | top |
+| running supply current, the qualifier's supply included as 360 kOhm | at most 250 uA at tt | 165.2 | | | top |
+| xout trough, corner supply / 1.62 V (project) | at least 150 mV | 310.1 / 230.5 | 239.9 | 374.9 / 214.3 | top |
+| lowest xin, corner supply / 1.62 V (project) | at least -300 mV | -84.2 / -81.7 | -8.7 | -153.4 / -153.0 | top |
+| xout crest below vdd, corner supply / 1.62 V (project) | at least 250 mV | 581.6 / 482.8 | 492.7 | 669.9 / 467.6 | top |
+| duty cycle at 300 mV | 45 to 55% | 50.03 | 48.91 | 50.18 | squarer |
+| duty cycle over 30 mismatch samples | 45 to 55% | 49.31 to 50.82 | 47.97 to 49.88 | 49.28 to 50.79 | squarer |
+| squarer current (project) | at most 45 uA | 6.45 | 2.03 | 37.07 | squarer |
 | squarer full swing at 100 mV, 20 cycles, corner / 30 mismatch samples (project) | every cycle | yes / 30 of 30 | yes / 30 of 30 | yes / 30 of 30 | squarer |
-| regulator law set point (project) | 360 to 440 mV | 404.7 | 406.3 | 410.6 | regulator_law |
-| law set point over 20 mismatch samples (project) | 360 to 440 mV | 390.5 to 416.1 | 392.5 to 417.9 | 395.9 to 422.0 | regulator_law |
+| squarer ringing after a 2 mV step on xin, second peak against the first (project) | at most 10% | 0 | 0 | 0 | squarer_step (squarer configuration) |
+| regulator law set point (project) | 360 to 440 mV | 405.0 | 406.5 | 410.8 | regulator_law |
+| law set point over 20 mismatch samples (project) | 360 to 440 mV | 395.3 to 421.0 | 396.9 to 422.6 | 401.1 to 426.7 | regulator_law |
+| vbp kicks after the first, ramp to 650 mV (project) | 0 | 0 | 0 | 0 | regulator_law (regulator configuration) |
 | xout mean at start-up bias (project) | 700 to 900 mV | 800.3 | 720.4 | 880.3 | servo |
 | xout mean over 20 mismatch samples (project) | 700 to 900 mV | 792.2 to 810.7 | 712.5 to 730.2 | 872.1 to 891.1 | servo |
-| ready trip on a slow ramp (project) | 180 to 220 mV | 199.4 | 194.4 | 202.1 | ready_trip |
-| ready trip over 10 mismatch samples (project) | 180 to 220 mV | 190.3 to 203.1 | 186.1 to 197.6 | 192.7 to 206.5 | ready_trip |
-| ready hysteresis (project) | 10 to 60 mV | 35.7 | 27.7 | 38.7 | ready_trip |
+| ready trip on a slow ramp (project) | 180 to 220 mV | 199.1 | 194.1 | 201.8 | ready_trip |
+| ready trip over 10 mismatch samples (project) | 180 to 220 mV | 192.1 to 204.6 | 187.3 to 198.9 | 194.6 to 207.7 | ready_trip |
+| ready hysteresis (project) | 10 to 60 mV | 35.8 | 27.7 | 38.7 | ready_trip |
 | ready and clk_ok high with vref at 0 V (project) | never | 0 / 0 | 0 / 0 | 0 / 0 | vref_late |
 | ready rises once vref arrives (project) | at least once | 1 | 1 | 1 | vref_late |
-| XIN peak at the first ready, full-Q restart from 100 mV (project) | 180 to 220 mV | 193.6 (one rise) | | | restart |
-| en to the first ready in that restart (information) / the model's figure | none | 197.2 / 205.6 us | | | restart / model |
-| power-down supply current | at most 0.5 uA at ff_hot | | | 0.00036 | powerdown |
+| XIN peak at the first ready, full-Q restart from 100 mV (project) | 180 to 220 mV | 193.2 (one rise) | | | restart |
+| en to the first ready in that restart (information) / the model's figure | none | 198.7 / 206.7 us | | | restart / model |
+| power-down supply current, analog macro | at most 0.5 uA at ff_hot | | | 0.00043 | powerdown |
+| vref pin current in sleep (project) | at most 10 nA | | | 1.17 | powerdown |
+| whole macro in sleep, vdd and vref, routed qualifier's gates included (project) | at most 0.5 uA | | | 0.0032 | macro_sleep (sleep configuration) |
+| lowest pin when en falls on a running full-Q crystal (project) | at least -300 mV | -28.6 | -28.2 | -31.7 | sleep_entry (sleep configuration) |
 | qualifier bench errors, Icarus and Verilator / unknowns after reset | 0 / 0 | 0 / 0 | | | logic |
 | qualifier worst slack (slow and fast, 5% derate) / route violations | at least 0 ns / 0 | 0.187 ns / 0 | | | flow |
-| enable to qualified clock from 1 mV, full Q, count 2048 (model) | at most 3 ms | 1.124 | 1.408 | 0.987 | model |
-| model against transistor XIN amplitude at Q = 1,000 (model) | at most 10% | 0.30 | 0.40 | 2.50 | model |
-| phase-noise floor at 1 MHz, a .noise estimate (model, stretch) | at most -145 dBc/Hz | -133.8 | | | model |
-| squarer duty at the model's steady amplitude / when clk_out is released (model, project) | 45 to 55% | 49.95 / 49.99 | 48.62 / 48.81 | 50.16 / 50.27 | model |
+| enable to qualified clock from 1 mV, full Q, count 2048 (model) | at most 3 ms | 1.109 | 1.353 | 0.986 | model |
+| model against transistor XIN amplitude at Q = 1,000 (model) | at most 10% | 3.64 | 4.89 | 3.38 | model |
+| phase-noise floor at 1 MHz, both edges, a .noise estimate (model, stretch at tt, project row at every corner) | at most -145 dBc/Hz | -149.0 | -137.2 (pending) | -146.0 | model |
+| phase-noise floor at 1 MHz, rising edges only, a .noise estimate (model, information) | none | -146.0 | -134.2 | -143.0 | model |
+| squarer duty at the model's steady amplitude / when clk_out is released (model, project) | 45 to 55% | 50.13 / 50.02 | 49.10 / 48.89 | 50.17 / 50.19 | model |
 
 Blank cells were not run. ss_cold runs at 1.62 V, so its corner run is its low-supply run. The
-phase-noise row is a stretch row, printed and gating nothing, and
-it misses by about 11 dB, mostly from the squarer's sampled wideband noise. The model samples
-the extracted amplifier and regulator, fits its negative resistance and current with ffx, and
-solves the crystal's envelope (`model/`, `benches/model.py`). It reads the squarer's duty from
-six runs of the extracted squarer between 100 and 600 mV of XIN, at its steady amplitude and
-at the amplitude when clk_out is released (267 mV at tt). Each corner's model bench took 4.4
-to 4.6 minutes in that run, by its folder's time stamps. The datasheet, `doc/datasheet.rst`, gives every figure with its
-source and run, the ports and their rules, the operating conditions, the in-rush and power-down
-currents, and the main curves.
+phase-noise floor is set by the squarer's first stage, which samples its own wideband noise
+at each crossing. For a spectrum of clk_out, which counts both edges, that is
+sigma^2 / (2 A^2 f0), and a user clocking on rising edges only sees 3 dB more. At ss_cold the
+first stage's pole falls near 6 MHz and the floor misses -145 dBc/Hz. That row stays in
+`signoff/pending` with its best figure after three attempts (`doc/failures.rst`). The model
+samples the extracted amplifier and regulator, fits its negative resistance and current with
+ffx, and solves the crystal's envelope (`model/`, `benches/model.py`). It reads the squarer's
+duty from six runs of the extracted squarer between 100 and 600 mV of XIN. The datasheet,
+`doc/datasheet.rst`, gives every figure with its source and run, the ports and their rules, the
+operating conditions, the vref window, the in-rush and sleep currents, and the main curves.
 
 The four planted faults are all caught in that run: the precharge gate on the wrong phase
-(xout_mean), the reference's degeneration resistor drawn twice as long (negative_resistance,
-151 to 196 ohm, which also moves the model's Rneg from 286 to 158 ohm and its time to clock
-from 1.12 to 2.40 ms at tt in one signoff sim of the faulted copy), the arm delay's serpentine
-drawn short (powerdown configuration), and the qualifier's count compared one short
+(xout_mean, 626 mV at ff_hot in a signoff sim of the faulted copy), the reference's degeneration
+resistor drawn twice as long (negative_resistance), the arm delay's serpentine drawn 520 um
+instead of 250 um (powerdown configuration), and the qualifier's count compared one short
 (logic_bench).
 
 Each drawn block has its own configuration in `signoff/` (SIGNOFF PASS in the same CI run,
 zero DRC errors in KLayout and Magic and an LVS match in netgen), and its layout is drawn by
-`layout/draw.py`. The longest runs of the core, the full-Q restart, the late vref and the top
-bench at 1.62 V, have configurations of their own too (`restart`, `vref_late`, `low_supply`),
-so that CI starts them at once beside `lemxtalclock`. Areas from that run: amplifier 4197 um2, regulator 20414 um2, squarer 1275 um2,
-powerdown 12157 um2.
+`layout/draw.py`. The longest runs of the core, the full-Q restart, the late vref, the top
+bench at 1.62 V and the sleep benches, have configurations of their own too (`restart`,
+`vref_late`, `low_supply`, `sleep`), so that CI starts them at once beside `lemxtalclock`.
+Areas from that run: amplifier 4197 um2, regulator 24394 um2, squarer 2528 um2, powerdown
+15906 um2.
 
 | amplifier | regulator | squarer | powerdown |
 |---|---|---|---|
@@ -168,10 +176,8 @@ time). CI runs the first four inside `signoff run`.
 CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and the Debian
 packages it needs, then runs `make test`, which starts pytest beside `signoff run` on every
 configuration. The other configurations run at nice 10, so that the full-Q restart, the longest
-single ngspice run (22.4 minutes in the run above), keeps a core. That run took 25.0 minutes
-on eight cores, against the specification's aim of 30 minutes, and the runs of 02:49 UTC (commit
-f266514) and 03:25 UTC (commit a4abd33), each exit 0 with SIGNOFF PASS on every configuration and
-the same figures, took 25.6 and 24.9.
+single ngspice run (20.5 minutes in the run above), keeps a core. That run took 24.6 minutes on
+eight cores, against the specification's aim of 30 minutes, and `lemxtalclock` ended last.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation
 libraries, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in
