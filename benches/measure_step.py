@@ -2,9 +2,9 @@
 """Ringing of clk_raw after the squarer step bench's 2 mV step on xin."""
 
 import argparse
+import importlib.util
 import os
 import sys
-import warnings
 from pathlib import Path
 
 import numpy as np
@@ -21,35 +21,15 @@ BAND_FRACTION = 0.01
 BAND_FLOOR_V = 50e-6
 
 
-class WaveError(Exception):
-    pass
+# the top bench's reader, whose checks a record of any columns needs
+_spec = importlib.util.spec_from_file_location("measure_top", Path(__file__).resolve().with_name("measure_top.py"))
+measure_top = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(measure_top)
+WaveError = measure_top.WaveError
 
 
 def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no such file")
-    with path.open() as stream:
-        names = stream.readline().split()
-        for name in COLUMNS:
-            if names.count(name) != 1:
-                raise WaveError(f"{path}: column {name} appears {names.count(name)} times in the header")
-        try:
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore", UserWarning)
-                data = np.loadtxt(stream, ndmin=2, comments=None)
-        except ValueError as error:
-            raise WaveError(f"{path}: garbled row ({error})") from None
-    if data.size == 0 or data.shape[1] != len(names):
-        raise WaveError(f"{path}: no data rows, or rows that differ from the header")
-    if not np.all(np.isfinite(data)):
-        raise WaveError(f"{path}: non-finite value in the data")
-    waves = {name: data[:, names.index(name)] for name in COLUMNS}
-    steps = np.diff(waves["time"])
-    if np.any(steps < 0):
-        raise WaveError(f"{path}: time goes backwards")
-    keep = np.concatenate(([True], steps > 0))
-    return {name: values[keep] for name, values in waves.items()}
+    return measure_top.read_waves(path, COLUMNS)
 
 
 def step_time(time, xin):

@@ -37,7 +37,7 @@ class WaveError(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such file")
@@ -52,7 +52,7 @@ def read_waves(path):
             except ValueError:
                 continue
             raise WaveError(f"{path}: the first line is not a header of column names")
-        for name in COLUMNS:
+        for name in columns:
             count = names.count(name)
             if count != 1:
                 raise WaveError(f"{path}: column {name} appears {count} times in the header")
@@ -70,7 +70,7 @@ def read_waves(path):
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: non-finite value in the data")
 
-    waves = {name: data[:, names.index(name)] for name in COLUMNS}
+    waves = {name: data[:, names.index(name)] for name in columns}
     steps = np.diff(waves["time"])
     if np.any(steps < 0):
         raise WaveError(f"{path}: time goes backwards")

@@ -173,6 +173,5 @@ these arm figures on the merged design (07:35 UTC):
 With typical transistors and both passives at one extreme, arm follows R times C. It then
 rises after 3.2 us with high passives and before 2.2 us with low ones, outside the window that
 arm_delay and arm_latest hold at the three corners, while the margin to the settled bias stays
-above 60%. The case is in the pending list. The other three crossings were run for the arm on
-powerdown_alone alone (2.27 to 3.09 us, inside the window), and the law bench's figures at them
-came from the regulator before the powerdown changes.
+above 60%. The case is in the pending list. At the other three crossings arm was run on
+powerdown_alone only, and reads 2.27 to 3.09 us, inside the window.

@@ -1,46 +1,15 @@
 """Known-answer runs of the sleep entry bench's measurement, on ideal sources in place of the core."""
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-HANG_GUARD_S = 300
-VDD = 1.8
+from test_bench_measures import VDD, control_block, run_deck as run_text
+
 OMEGA = 6.283185307e6 * 16
 
 
-def control_block():
-    text = (ROOT / "benches" / "sleep_entry.sp").read_text()
-    start = text.index("\n.control")
-    stop = text.index("\n.endc", start)
-    return text[start + 1:stop + len("\n.endc")] + "\n"
-
-
 def run_deck(tmp_path, sources):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("sleep entry measurement check\n" + sources + control_block() + ".end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                         capture_output=True, text=True, timeout=HANG_GUARD_S)
-    log = run.stdout + run.stderr
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if run.returncode != 0:
-        errors.append(f"ngspice exited with {run.returncode}")
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures, errors
+    return run_text(tmp_path, "sleep entry measurement check\n" + sources
+                    + control_block("sleep_entry.sp") + ".end\n")
 
 
 def pin(name, running, asleep):
