@@ -122,7 +122,7 @@ SIGNOFF OPEN while any row stands in `signoff/pending`.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vss_amplifier | supply | the sustaining amplifier's ground, joined to vss outside the core |
 | xin, xout | analog | crystal pins, each with 20 pF to ground and a 2 pF pin outside the core |
-| en | input | 1 runs the oscillator, 0 powers it down and clears the qualifier. en must be held low for at least 100 ns after vdd is valid, because en low is the qualifier's only clear. Tying en to vdd is not allowed. |
+| en | input | 1 runs the oscillator, 0 powers it down and clears the qualifier. en must be held low for at least 100 ns after vdd is valid, because en low, through arm, is the qualifier's only clear. Tying en to vdd is not allowed. |
 | vref | input | amplitude-ready threshold, 200 mV through 10 kOhm |
 | count_select[2:0] | input | release after 16 << count_select cycles (16 to 2048) |
 | clk_out | output | qualified clock, low until released |
