@@ -178,7 +178,7 @@ packages it needs, then runs `make test`, which starts pytest beside `signoff ru
 configuration. The other configurations run at nice 10, so that the full-Q restart, the longest
 single ngspice run (20.5 minutes in the run above), keeps a core. That run took 24.6 minutes on
 eight cores, against the specification's aim of 30 minutes, and `lemxtalclock` ended last.
-The final clean-clone run, 08:49 UTC on commit 176aa44 after a refactor of two measurement
+The final clean-clone run, 08:49 UTC on commit b001c3b after a refactor of two measurement
 readers, ended with exit 0 in 27.1 minutes, the same verdicts and every figure of
 `spec/values.csv` the same as in the 08:19 run.
 
