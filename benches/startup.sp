@@ -79,7 +79,7 @@ let inrush_charge_nc = inrush_charge*1e9
 * false trip from the precharge step, so the detectors count as settled after its last one.
 let arm_us = (t_arm - t_en)*1e6
 let trip_last_us = vecmax(time*trip_high)*1e6 - t_en*1e6
-if trip_rises eq 0
+if vecmax(trip_high) eq 0
   let trip_last_us = 0
 end
 let settled_us = settle_us

@@ -116,7 +116,7 @@ SETTLE_US = 0.5 * math.log(10)
 AMPLIFIER_NC = 0.2 * (1 - 0.25 * (1 - math.exp(-2)))
 
 
-def startup_deck(pulses=(), arm=(3e-6,), trip=(), trip_node=True):
+def startup_deck(pulses=(), arm=(3e-6,), trip=(), trip_node=True, trip_points=None):
     """The startup bench's measurements: en, arm and the comparator's trip as ideal edges, the
     amplifier current through the bench's ammeter, and current pulses drawn from vdd."""
     text = ("startup measurement check\n"
@@ -128,7 +128,7 @@ def startup_deck(pulses=(), arm=(3e-6,), trip=(), trip_node=True):
             f"ven en 0 pwl({edge_pwl((1e-6,))})\n"
             f"varm arm 0 pwl({edge_pwl(arm)})\n")
     if trip_node:
-        text += TRIP_STUB.format(points=edge_pwl(trip)) + "xcomparator 0 trip_stub\n"
+        text += TRIP_STUB.format(points=trip_points or edge_pwl(trip)) + "xcomparator 0 trip_stub\n"
     return text + control_block("startup.sp") + ".end\n"
 
 
@@ -183,6 +183,14 @@ def test_startup_early_arm_is_negative(tmp_path):
 
 def test_startup_trip_stuck_high_leaves_no_margin(tmp_path):
     figures = run_clean(tmp_path, startup_deck(arm=(3e-6,), trip=(1.5e-6,)))
+    assert figures["trip_last_us"] == pytest.approx(19, abs=0.005)
+    assert figures["arm_margin_pct"] < -80
+
+
+def test_startup_trip_high_from_the_start_leaves_no_margin(tmp_path):
+    # high before en and never rising: the last high is still the end of the run
+    figures = run_clean(tmp_path, startup_deck(arm=(3e-6,), trip_points=f"0 {VDD} 20e-6 {VDD}"))
+    assert figures["trip_rises"] == 0
     assert figures["trip_last_us"] == pytest.approx(19, abs=0.005)
     assert figures["arm_margin_pct"] < -80
 
