@@ -112,7 +112,8 @@ Operation
 When en rises, powerdown switches vdd_sw and the qualifier's supply vdd_logic on and releases
 its clamps. The regulator starts at zero amplitude and gives the amplifier its largest current
 (266 uA at tt, startup bench of the CI run, extracted). The vbp kick pulls the mirror down once,
-and a latch then holds it off until the next enable. For about 1.9 us the precharge shorts xin
+and a latch then holds it off until the next enable. For about 1.9 us (powerdown_alone runs
+on the extracted block while it was designed, outside CI) the precharge shorts xin
 to xout and to Rb, so the gate lands on its bias at once. The amplitude then grows with a time
 constant of 2 Lm / (Rneg - Rm), about 160 us at full Q. The regulator's peak detector weighs a
 divider of xin against a replica at vref and cuts the amplifier current until the amplitude
@@ -129,7 +130,8 @@ at full Q, circulates in the short. In the sleep_entry bench (full-Q crystal run
 385 mV when en falls) neither pin goes below -32 mV at any corner, where the clamps alone let
 them swing to about -0.36 V. The ready comparator's vref tap opens with vdd_sw.
 
-Sleep current, ff_hot (1.98 V, 85 C), 25 us after en falls from a run:
+Sleep current, ff_hot (1.98 V, 85 C), 25 us after en falls from a run, from the CI run named
+under Sources and runs unless a row names its own run:
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +141,7 @@ Sleep current, ff_hot (1.98 V, 85 C), 25 us after en falls from a run:
      - Figure
      - Bench
    * - analog macro, vdd (specification's row)
-     - 0.41 nA
+     - 0.43 nA
      - powerdown
    * - vref pin, either sign
      - 1.2 nA
@@ -150,7 +152,8 @@ Sleep current, ff_hot (1.98 V, 85 C), 25 us after en falls from a run:
    * - of which the qualifier's gates
      - 1.6 nA
      - macro_sleep
-   * - the qualifier's gates on vdd, with no header (before the header was added)
+   * - the qualifier's gates on vdd, with no header (signoff sim of the macro_sleep bench at
+       started 07:19 UTC on 2026-12-25, before the header was added)
      - 18.5 nA
      - macro_sleep
 

@@ -344,7 +344,8 @@ runs that the README's results table names.
      - medium
      - Cc is one 22 by 22 um MIM (about 1 pF), and the first stage has six units.
      - duty, squarer_100mv and squarer_current rows at every corner and over 30 mismatch
-       samples; 0.87 to 0.98 of xin reaches the gate at 16 MHz (AC deck, extracted).
+       samples; 0.87 to 0.98 of xin reaches the gate at 16 MHz (an AC deck on the extracted squarer,
+       run outside the repository while it was designed).
    * - 20
      - The vbp kick fired again whenever the law cut the current below about 2%, six times from
        519 mV at tt.

@@ -130,24 +130,26 @@ SIGNOFF OPEN while any row stands in `signoff/pending`.
 
 Inside the macro, `clk_raw` and `ready` go to the qualifier, `vdd_sw` is the supply that
 powerdown switches for the squarer, the comparator and the servo reference, and `vdd_logic` is
-the qualifier's own supply behind a header that powerdown opens with en. `arm` rises 2.5 to 2.8 us
-after en (powerdown_alone bench, extracted), once the bias and the detectors have settled, and
-it is both the gate that lets ready rise and the qualifier's clear, so that no flop leaves reset
-before its supply is up. clk_out and clk_ok are clamped low while en is low.
+the qualifier's own supply behind a header that powerdown opens with en. `arm` rises 2.7 to 2.8
+us after en (powerdown_alone bench, extracted, CI run of the results table), once the bias and
+the detectors have settled, and it is both the gate that lets ready rise and the qualifier's
+clear, so that no flop leaves reset before its supply is up. clk_out and clk_ok are clamped low
+while en is low.
 
 ## Operation
 
 When en rises, the regulator starts at zero amplitude and gives the amplifier its largest
-current (about 265 uA at tt on the startup bench, extracted blocks). For about 1.9 us the
-precharge shorts xin to xout and Rb, so the gate lands on its bias at once. The amplitude then
-grows. The regulator's own peak detector, on a capacitive divider of xin, is weighed against a
-replica at vref, and a gain stage drives a weak-inversion law that cuts the amplifier current
-until the amplitude sits near 400 mV. The vbp kick that speeds the start fires once, and a
-latch then holds it off until the next enable. A slow servo holds the xout mean at 0.443 vdd,
-so the drain keeps its headroom at 1.62 V. ready rises when the ready comparator's detector
-passes vref, and only while vref itself is present. The qualifier then counts
-16 << count_select cycles of clk_raw and opens its gate during a low phase, so clk_out starts
-with a whole pulse.
+current (about 265 uA at tt on the startup bench, extracted blocks, CI run of the results
+table). For about 1.9 us (powerdown_alone runs on the extracted block while it was designed,
+outside CI) the precharge shorts xin to xout and Rb, so the gate lands on its bias at once. The
+amplitude then grows. The regulator's own peak detector, on a capacitive divider of xin, is
+weighed against a replica at vref, and a gain stage drives a weak-inversion law that cuts the
+amplifier current until the amplitude sits near 400 mV. The vbp kick that speeds the start fires
+once, and a latch then holds it off until the next enable. A slow servo holds the xout mean at
+0.443 vdd, so the drain keeps its headroom at 1.62 V. ready rises when the ready comparator's
+detector passes vref, and only while vref itself is present. The qualifier then counts 16 <<
+count_select cycles of clk_raw and opens its gate during a low phase, so clk_out starts with a
+whole pulse.
 
 When en falls, the clamps hold vbp at vdd and xin, xout, clk_raw, ready, clk_out and clk_ok at
 vss, vdd_sw and vdd_logic switch off, and the xin-to-xout switch closes, so the crystal's
