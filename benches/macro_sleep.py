@@ -11,7 +11,7 @@ from string import Template
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[0] = str(ROOT)
 
-from benches.measure_sleep import sleep_figures  # noqa: E402
+from benches.measure_sleep import COLUMNS, sleep_figures  # noqa: E402
 from model import bench  # noqa: E402
 from model.bench import BenchError  # noqa: E402
 
@@ -67,7 +67,7 @@ def main():
     run = bench.Run(folder / "sleep", deck)
     bench.run_all([run], slots=1)
 
-    figures = sleep_figures(run.table(["en", "isupply", "ivref", "ilogic"]), vdd)
+    figures = sleep_figures(run.table(COLUMNS[1:]), vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
