@@ -180,9 +180,11 @@ packages it needs, then runs `make test`, which starts pytest beside `signoff ru
 configuration. The other configurations run at nice 10, so that the full-Q restart, the longest
 single ngspice run (20.5 minutes in the run above), keeps a core. That run took 24.6 minutes on
 eight cores, against the specification's aim of 30 minutes, and `lemxtalclock` ended last.
-The final clean-clone run, 08:49 UTC on commit b001c3b after a refactor of two measurement
-readers, ended with exit 0 in 27.1 minutes, the same verdicts and every figure of
-`spec/values.csv` the same as in the 08:19 run.
+A second clean-clone run, 08:49 UTC on commit b001c3b after a refactor of two measurement
+readers, ended with exit 0 in 27.1 minutes. The final one, 09:28 UTC on commit 4cf1d40 after a
+mend of the startup bench's arm margin, documentation and one reader, ended with exit 0 in 29.3
+minutes, close to the 30-minute aim, with `lemxtalclock` last. Both gave the same verdicts and
+every figure of `spec/values.csv` the same as the 08:19 run.
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation
 libraries, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in
