@@ -4,7 +4,7 @@ COSIM := build/clock_qualifier_cosim.vvp
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all build test pytest signoff pending restart layout extracted crossings vref-window clean
+.PHONY: all build test pytest signoff pending restart layout extracted crossings vref-window low-times clean
 
 # main job: the whole core at typical
 all: build extracted
@@ -103,6 +103,21 @@ vref-window: build extracted
 	    xargs -P 3 -L 1 sh -c 'signoff sim sweeps/vref_window.toml $$0 --corner $$1 --samples 0 -j 1 \
 	        --out build/vref_window/$$0_$$1 > build/vref_window/logs/$$0_$$1.log 2>&1 || \
 	        echo "$$0 $$1 failed, see build/vref_window/logs/$$0_$$1.log"'
+
+# The start-up bias after a short power-down, for lows on en from 0.1 to 10 us at every corner, about
+# 6 minutes; figures in build/low_times. The deck is the startup_again bench with only its list
+# of lows and its length changed.
+low-times: build extracted
+	mkdir -p build/low_times/logs
+	sed -e 's/^foreach low 3 10 11 12$$/foreach low 1 3 5 7 10 11 12 15 20 30 100/' \
+	    -e 's/^  tran 2n 42u$$/  tran 2n 50u/' benches/startup_again.sp > build/low_times/startup_again_sweep.sp
+	grep -q '^foreach low 1 3 5 7 10 11 12 15 20 30 100$$' build/low_times/startup_again_sweep.sp || exit 1
+	grep -q '^  tran 2n 50u$$' build/low_times/startup_again_sweep.sp || exit 1
+	printf '%s\n' tt ss_cold ff_hot | \
+	    xargs -P 3 -I CORNER sh -c 'signoff sim sweeps/low_times.toml startup_again_sweep --corner CORNER \
+	        --samples 0 -j 1 --out build/low_times/CORNER > build/low_times/logs/CORNER.log 2>&1 || \
+	        echo "CORNER failed, see build/low_times/logs/CORNER.log"'
+	grep -h '^settle_us_low' build/low_times/*/spec/startup_again_sweep/*/run.log
 
 # Full-Q restart from 100 mV at tt alone, about 20 minutes; signoff run holds it in CI too.
 restart: build

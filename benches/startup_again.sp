@@ -49,13 +49,21 @@ cpin_out xout 0 2p
 
 .control
 set num_threads=1
+* A failed meas keeps the value set before it, so a low whose edges or settling were not found
+* is not counted, and the figure then reads 9999.
 let worst = 0
+let measured = 0
+let tried = 0
 foreach low 3 10 11 12
+  let tried = tried + 1
   alterparam low_tenths = $low
   reset
   save i(vamp) v(en) v(vdd)
   tran 2n 42u
   let iamp = i(vamp)
+  let t_first = 1
+  let t_again = 1
+  let tlast = 0
 
   * the first enable's settled bias, and the second enable
   let half = vecmax(v(vdd))/2
@@ -71,17 +79,24 @@ foreach low 3 10 11 12
   meas tran ifinal avg iamp from=final_from to=final_to
   let relerr = abs(iamp/ifinal - 1)
   meas tran tlast when relerr=0.05 fall=last from=t_again
-  let settle_again_us = (tlast - t_again)*1e6
-  let first_ua = ifirst*1e6
-  let again_ua = ifinal*1e6
-  echo "first_ua_low$low = $&first_ua"
-  echo "again_ua_low$low = $&again_ua"
-  echo "settle_us_low$low = $&settle_again_us"
-  if settle_again_us > worst
-    let worst = settle_again_us
+  if tlast > t_again
+    let measured = measured + 1
+    let settle_again_us = (tlast - t_again)*1e6
+    let first_ua = ifirst*1e6
+    let again_ua = ifinal*1e6
+    echo "first_ua_low$low = $&first_ua"
+    echo "again_ua_low$low = $&again_ua"
+    echo "settle_us_low$low = $&settle_again_us"
+    if settle_again_us > worst
+      let worst = settle_again_us
+    end
   end
 end
 let settle_again_us = worst
-print settle_again_us
+if measured < tried
+  let settle_again_us = 9999
+end
+echo "measured = $&measured"
+echo "settle_again_us = $&settle_again_us"
 .endc
 .end

@@ -38,6 +38,8 @@ xm2 enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58
 * switched supplies
 * 60 um drops about 10 mV at the 60 uA of squarer, comparator and servo reference
 xp3 vdd_sw enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=10.44 pd=68 ps=81.6
+* empties vdd_sw within about 50 ns of a stop, so that the regulator sees its supply off
+xm22 vdd_sw enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The qualifier's cells leak about 0.5 uA by the kit's fast Liberty corner (18.5 nA in SPICE at
 * ff_hot), so they sit behind their own header. 200/0.35 drops under 0.1 V at a 2 mA clock-edge
 * peak at ss_cold, and leaks tens of pA when off at ff_hot.

@@ -96,7 +96,7 @@ xnkon kfoot spentb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 
 * At large amplitude the law cuts the mirror below the kick's sense level, and without this
 * latch the kick fired again every few us. The latch opens xnkon for good once the mirror
 * carries a few percent of the law's largest current, after the first kick has ended.
-* A fast rise of vdd_sw clears it through the MIM on spentb.
+* It is cleared while vdd_sw is off (below), and the MIM on spentb lifts spentb with vdd_sw.
 * The reference is not yet running when vdd_sw rises, so xnkv holds kdone low through vbp,
 * which sits at vdd until the kick. Once the latch is set, xpkf takes the pull-up away.
 xpkd kmid2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -112,6 +112,19 @@ xpsp spent spentb vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.
 xnsp spent spentb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 200 fF against about 15 fF on spentb
 xcclear spentb vdd_sw sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* start-up state while vdd_sw is off
+* An inverter on vdd watches vdd_sw. While vdd_sw is off it holds the kick's sense, the
+* reference, the gain stage's common node and the kick latch low, so that every enable starts
+* from the state of the first one after power-up. ksense has no other pull-down in sleep, and
+* charge left on the gain stage's outputs would hold the law pair on between vbp and the emptied
+* vdd_sw.
+xpoff asleep vdd_sw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnoff asleep vdd_sw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnck ksense asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xncn nref asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xncs spent asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xncc common asleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output mirror
 * 4/1 at 5 uA sits at the amplifier PMOS's current density, so vbp mirrors 60 times into it

@@ -73,7 +73,9 @@ The macro must be used by these rules:
 - vref should lie between 195 and 210 mV (see vref window).
 - To restart, en must stay low until the core has stopped, at most 1.1 us (the stop floor).
   Once the clock is released, a low on en that ends before clk_ok falls (1.5 to 2.5 cycles of
-  clk_raw) is ignored, and the clock runs on without a new count.
+  clk_raw) is ignored, and the clock runs on without a new count. Before the release the core
+  stops as soon as en falls, and a low of 0.1 us or more restarts it from the state of its first
+  enable (see Restart after a short low).
 - The last clk_out pulse after en falls is whole, so the system clock need not be moved off
   clk_out first. clk_ok falls once the gate has closed.
 
@@ -206,6 +208,72 @@ powerdown as in the core, extracted, crystal at rest, the qualifier's supply as 
 
 The peak lasts well under a nanosecond and is the power switches charging their supplies. The
 100 ns mean is the start-up kick and the precharge.
+
+Restart after a short low
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the core is stopped, powerdown also empties vdd_sw, and the regulator holds its kick sense,
+its reference, its gain stage and its kick latch low whenever vdd_sw is off. Every enable therefore starts from
+the state of the first one after power-up, after any low of 0.1 us or more. The startup_again
+bench runs the core for 12 us with no clock released, lowers en and raises it again. Its project
+row, startup_bias_again, holds the bias within 5 us of the second enable for lows of 0.3, 1.0,
+1.1 and 1.2 us at every corner. ``make low-times`` runs the same bench for lows from 0.1 to
+10 us, outside CI (02:27 UTC on 2026-12-26, extracted blocks):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - en low (us)
+     - bias within 5%, tt (us)
+     - ss_cold (us)
+     - ff_hot (us)
+   * - 0.1
+     - 1.29
+     - 1.63
+     - 1.07
+   * - 0.3
+     - 1.31
+     - 1.66
+     - 1.09
+   * - 0.5
+     - 1.32
+     - 1.67
+     - 1.10
+   * - 0.7
+     - 1.33
+     - 1.68
+     - 1.10
+   * - 1
+     - 1.33
+     - 1.68
+     - 1.11
+   * - 1.1
+     - 1.34
+     - 1.69
+     - 1.11
+   * - 1.2
+     - 1.34
+     - 1.69
+     - 1.11
+   * - 1.5
+     - 1.34
+     - 1.69
+     - 1.11
+   * - 2
+     - 1.34
+     - 1.69
+     - 1.11
+   * - 3
+     - 1.35
+     - 1.70
+     - 1.12
+   * - 10
+     - 1.36
+     - 1.71
+     - 1.13
+
+The first enable settles in 1.39, 1.80 and 1.13 us (startup bench, signoff sim at 02:19 UTC).
 
 vref window
 ~~~~~~~~~~~

@@ -424,3 +424,22 @@ runs that the README's results table names.
      - project rows sleep_entry_pin_min, sleep_entry_running and sleep_entry_en_fell
        (sleep_entry bench, every corner). With the switch gated by the precharge alone, as
        before, the same run gave -362 mV at ff_hot (plain ngspice, outside signoff).
+
+Found after sign-off
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - After a 1.0 to 1.2 us low on en, ksense kept its running level and the bias missed
+       5 us at ss_cold.
+     - high
+     - vdd_sw is emptied and the regulator's start-up state held in sleep.
+     - row startup_bias_again (startup_again bench)

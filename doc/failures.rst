@@ -356,3 +356,33 @@ Clean stop bench: out of time in CI
     limit with three corners running beside every other configuration, and that run was slower
     as a whole (lemxtalclock still running after 38 minutes). The limit is now 45 minutes. In
     the next run (commit 2999549, 25.1 minutes in all) each corner took about 9 minutes.
+
+Regulator: the bias missed 5 us after a short power-down
+    With no clock released, the core stops as soon as en falls. The startup_again bench runs the
+    core for 12 us, lowers en and raises it again. At ss_cold lows of 1.0, 1.1 and 1.2 us left
+    the bias 16.3, 21.4 and 21.8 us from settling (signoff sim at 01:29 UTC on 2026-12-26,
+    extracted blocks). A copy of the bench that saved the regulator's nodes showed the cause.
+    ksense, whose only pull-down is a 50 nA mirror of nref, kept its running level through the
+    low, so kgate stayed low and the vbp kick fired only once the sink had pulled ksense down,
+    about 2 us after en. By then the precharge had ended and the gate was left to the slow Rb
+    pole, the failure of the first version of the law. vdd_sw (0.34 V after 1.1 us) and nref
+    (0.48 V) still held part of their charge, and after a 0.3 us low the kick latch was not
+    cleared either. Powerdown now empties vdd_sw while the core is stopped (a 1/0.5 nfet), and an
+    inverter on vdd that sees vdd_sw off holds ksense, nref and the kick latch low, so that each
+    enable starts from the state of the first. Copies of the bench with devices added at its top
+    level, at ss_cold (01:33 to 01:35 UTC), showed that emptying vdd_sw alone made a 0.3 us low
+    fail (22.0 us), that the clear of ksense alone passed every low, and that both together with
+    the clears of nref and the latch gave 1.65 to 1.70 us for lows of 0.1 to 1.1 us, against
+    1.81 us for the first enable.
+
+    Drawn that way, the macro's power-down current at ff_hot rose from 0.5 to 5.8 nA (powerdown
+    bench, 01:56 UTC) and still fell slowly 25 to 75 us after en. Split supplies on a copy of
+    the bench put it in the vbp clamp, and the saved nodes showed why: the gain stage's outputs
+    kept about 0.3 V with nothing to empty them, so the law pair conducted from vbp to the
+    emptied vdd_sw. A fifth clear now holds the gain stage's common node low, and the current
+    read 0.39 nA at ff_hot (powerdown bench, 02:19 UTC). With all five clears drawn and
+    extracted, the bias after the second enable settles within 1.63 to 1.71 us at ss_cold for
+    every low from 0.1 to 10 us (make low-times). The kick now also fires fully at the first
+    enable, where ksense had floated to 0.4 to 0.6 V, so the in-rush charge in the first
+    microsecond rose from 0.070 to 0.181 nC at tt and from 0.252 to 0.367 nC at ff_hot (startup
+    bench, 02:19 UTC), while the bias settles within 0.07 us of its old time.

@@ -28,6 +28,7 @@ ROW = [
     ("xp2", "pfet", 2.0, 0.25, 1, "enbuf", "enb", "vdd", "vdd"),
     ("xm2", "nfet", 1.0, 0.25, 1, "enbuf", "enb", "vss", "vss"),
     ("xp3", "pfet", 10.0, 0.5, 6, "vdd_sw", "enb", "vdd", "vdd"),
+    ("xm22", "nfet", 1.0, 0.5, 1, "vdd_sw", "enb", "vss", "vss"),
     ("xp15", "pfet", 10.0, 0.35, 20, "vdd_logic", "enb", "vdd", "vdd"),
     ("xp6", "pfet", 1.0, 0.15, 1, "preb", "enbuf", "vdd", "vdd"),
     ("xm10", "nfet", 1.0, 0.15, 1, "preb", "enbuf", "stack", None),

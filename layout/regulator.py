@@ -57,6 +57,12 @@ ROW = [
     ("xnkd", "nfet", 2.5, 1.0, ["vss", "kdone"], ["nref"], ["kdone"], "vss"),
     ("xnkv", "nfet", 0.42, 16.0, ["vss", "kdone"], ["vbp"], ["kdone"], "vss"),
     ("xpkd", "pfet", 4.0, 1.0, ["vdd", "kmid2", "kdone"], ["vbp", "spent"], ["kdone"], "vdd"),
+
+    # start-up state while vdd_sw is off: its inverter, then the clears
+    ("xpoff", "pfet", 0.42, 1.0, ["vdd", "asleep"], [VDD_SW], ["asleep"], "vdd"),
+    ("xnoff", "nfet", 0.42, 1.0, ["vss", "asleep"], [VDD_SW], ["asleep"], "vss"),
+    ("xnclear_a", "nfet", 0.42, 1.0, ["ksense", "vss", "nref"], ["asleep", "asleep"], ["ksense", "nref"], "vss"),
+    ("xnclear_b", "nfet", 0.42, 1.0, ["common", "vss", "spent"], ["asleep", "asleep"], ["common", "spent"], "vss"),
 ]
 
 # resistors and capacitors above the trunks, left to right
@@ -82,7 +88,7 @@ TRUNKS = [
     ("peak", 0.4), ("replica", 0.4), ("outa", 0.4), ("outb", 0.4), ("divided", 0.4),
     ("taila", 0.4), ("common", 0.4), ("tailb", 0.4), ("degen", 0.4), ("pullup", 0.4),
     ("kick", 0.4), ("nref", 0.4), ("pref", 0.4), ("ksense", 0.4), ("spent", 0.4),
-    ("kgate", 0.4), ("kdone", 0.4), ("spentb", 0.4),
+    ("kgate", 0.4), ("kdone", 0.4), ("spentb", 0.4), ("asleep", 0.4),
     ("vss", 1.0), (VDD_SW, 1.0), ("vdd", 1.0), ("vbp", 0.4), ("vref", 0.4), ("xin", 0.4),
 ]
 TRUNK_SPACE = 0.4

@@ -1,5 +1,5 @@
-"""Known-answer runs of the measurement blocks of the squarer, servo, startup, powerdown,
-ready_trip, regulator_law, vref_late, squarer_sweep and negres_current benches. Each bench's own
+"""Known-answer runs of the measurement blocks of the squarer, servo, startup, startup_again,
+powerdown, ready_trip, regulator_law, vref_late, squarer_sweep and negres_current benches. Each bench's own
 .control block runs in ngspice on ideal sources whose figures are known, in place of the transistors."""
 
 import math
@@ -174,6 +174,57 @@ def test_startup_never_settling_reads_late(tmp_path):
     figures = run_clean(tmp_path, startup_deck(
         "(time>1u)*200u*(1 + 0.1*sin(6.283185307e6*time))"))
     assert figures["settle_us"] > 15
+
+
+# startup_again
+
+def again_deck(tau, second_rise=True):
+    """The startup_again bench's loop on an amplifier current that rises as 1 - exp(-t/tau) after
+    each rise of en, with tau in us a function of the loop's low time in tenths of a microsecond."""
+    rise = f"{VDD}" if second_rise else "0"
+    return ("startup_again measurement check\n"
+            ".param low_tenths=10\n"
+            f".param tau={{({tau})*1u}}\n"
+            ".param again={16u + low_tenths*0.1u + 0.5n}\n"
+            f"vsupply vdd 0 pwl(0 0 1u {VDD})\n"
+            f"ven en 0 pwl(0 0 4u 0 4.001u {VDD} 16u {VDD} 16.001u 0 "
+            f"{{16u + low_tenths*0.1u}} 0 {{16.001u + low_tenths*0.1u}} {rise})\n"
+            "bamp vdd amp_vss i=(time>4u)*(time<16u)*200u*(1-exp(-(time-4u)/0.5u))"
+            " + (time>again)*200u*(1-exp(-(time-again)/tau))\n"
+            "vamp amp_vss 0 0\n"
+            + control_block("startup_again.sp") + ".end\n")
+
+
+def test_again_settle_known_worst_last(tmp_path):
+    # tau grows with the low, so the last low (1.2 us) is the worst: 1.2 ln 20 us
+    figures = run_clean(tmp_path, again_deck("low_tenths*0.1"))
+    assert figures["settle_again_us"] == pytest.approx(1.2 * math.log(20), abs=0.01)
+    assert figures["settle_us_low3"] == pytest.approx(0.3 * math.log(20), abs=0.01)
+    assert figures["settle_us_low10"] == pytest.approx(1.0 * math.log(20), abs=0.01)
+    assert figures["first_ua_low3"] == pytest.approx(200, rel=1e-3)
+    assert figures["again_ua_low12"] == pytest.approx(200, rel=1e-3)
+    assert figures["measured"] == 4
+
+
+def test_again_settle_known_worst_first(tmp_path):
+    # tau shrinks as the low grows, so the first low (0.3 us, tau 1.2 us) is the worst
+    figures = run_clean(tmp_path, again_deck("1.5 - low_tenths*0.1"))
+    assert figures["settle_again_us"] == pytest.approx(1.2 * math.log(20), abs=0.01)
+    assert figures["settle_us_low12"] == pytest.approx(0.3 * math.log(20), abs=0.01)
+
+
+def test_again_no_second_enable_is_an_error(tmp_path):
+    figures, errors = run_deck(tmp_path, again_deck("0.5", second_rise=False))
+    assert errors
+    assert figures["measured"] == 0
+    assert figures["settle_again_us"] == 9999
+
+
+def test_again_missing_ammeter_is_an_error(tmp_path):
+    deck = again_deck("0.5").replace("vamp amp_vss 0 0\n", "ramp amp_vss 0 1\n")
+    figures, errors = run_deck(tmp_path, deck)
+    assert errors
+    assert figures["settle_again_us"] == 9999
 
 
 # powerdown

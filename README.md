@@ -132,7 +132,7 @@ SIGNOFF OPEN while any row stands in `signoff/pending`.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vss_amplifier | supply | the sustaining amplifier's ground, joined to vss outside the core |
 | xin, xout | analog | crystal pins, each with 20 pF to ground and a 2 pF pin outside the core |
-| en | input | 1 runs the oscillator, 0 stops the clock cleanly and then powers the core down and clears the qualifier. en must be held low for at least 100 ns after vdd is valid, because en low, through arm, is the qualifier's only clear. To restart, en must stay low until the core has stopped (at most 1.1 us, the stop floor), because a shorter low is ignored once the clock is released. Tying en to vdd is not allowed. |
+| en | input | 1 runs the oscillator, 0 stops the clock cleanly and then powers the core down and clears the qualifier. en must be held low for at least 100 ns after vdd is valid, because en low, through arm, is the qualifier's only clear. To restart, en must stay low until the core has stopped (at most 1.1 us, the stop floor), because a shorter low is ignored once the clock is released. Before the release the core stops at once, and a low of 0.1 us or more restarts it as from power-up. Tying en to vdd is not allowed. |
 | vref | input | amplitude-ready threshold, 200 mV through 10 kOhm |
 | count_select[2:0] | input | release after 16 << count_select cycles (16 to 2048) |
 | clk_out | output | qualified clock, low until released |
@@ -171,7 +171,9 @@ Once the core stops, the clamps hold vbp at vdd and xin, xout, clk_raw, ready, c
 at vss, vdd_sw and vdd_logic switch off, and the xin-to-xout switch closes, so the crystal's
 motional current, which runs on for about a millisecond at full Q, circulates in that short
 instead of swinging the pins below vss. The ready comparator's vref tap opens with vdd_sw, and
-arm falls and clears the qualifier.
+arm falls and clears the qualifier. A small nfet empties vdd_sw, and while it is off the
+regulator holds its kick sense, reference, gain stage and kick latch low, so the next enable
+starts as the first one after power-up did.
 
 ## Set-up and use
 
@@ -185,7 +187,8 @@ Two commands do all the set-up on a fresh machine:
 Other targets: `make restart` runs the full-Q restart bench alone at tt (about 20 minutes),
 `make logic` the qualifier's bench, `make flow` the stock OpenROAD flow on the qualifier (about
 2 minutes), `make layout` the GDS of the drawn blocks in `build/gds`, `make crossings` the
-crossings of `doc/crossings.rst` (about 12 minutes on eight cores), `make vref-window` the ready
+crossings of `doc/crossings.rst` (about 12 minutes on eight cores), `make low-times` the start-up
+bias after lows on en from 0.1 to 10 us at every corner (about 8 minutes), `make vref-window` the ready
 trip at every corner and the top bench at tt with vref at 190 and 210 mV (about 15 minutes), and
 `make datasheet` the sweeps and plots of the datasheet's curves (about 25 minutes, two runs at a
 time). CI runs the first four inside `signoff run`.
