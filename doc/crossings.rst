@@ -175,3 +175,66 @@ rises after 3.2 us with high passives and before 2.2 us with low ones, outside t
 arm_delay and arm_latest hold at the three corners, while the margin to the settled bias stays
 above 60%. The case is in the pending list. At the other three crossings arm was run on
 powerdown_alone only, and reads 2.27 to 3.09 us, inside the window.
+
+Restart after a short low
+-------------------------
+
+Once powerdown emptied vdd_sw in sleep and the regulator held its start-up state while vdd_sw is
+off, the startup, startup_again, regulator_law and powerdown benches were run again at the five
+crossings (signoff sim of ``sweeps/crossings.toml``, started 02:21 UTC on 2026-12-26, extracted
+blocks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 85 C, 1.62 V
+     - ff, -40 C, 1.62 V
+     - ff, 85 C, 1.62 V
+     - tt, passives high
+     - tt, passives low
+   * - bias within 5% after a second enable, worst of lows 0.3 to 1.2 us, us (project, at most 5)
+     - 1.55
+     - 1.46
+     - 1.42
+     - 1.43
+     - 1.24
+   * - start-up bias settling, us (at most 5)
+     - 1.61
+     - 1.53
+     - 1.46
+     - 1.48
+     - 1.29
+   * - in-rush charge in the first microsecond, nC (information)
+     - 0.051
+     - 0.081
+     - 0.117
+     - 0.163
+     - 0.202
+   * - arm after en, us (project, at most 3.2)
+     - 2.91
+     - 2.27
+     - 3.09
+     - 3.37
+     - 2.06
+   * - law set point, mV (project, 360 to 440)
+     - 399.0
+     - 417.6
+     - 403.1
+     - 398.5
+     - 413.5
+   * - vbp kicks after the first (project, 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - power-down current, uA (at most 0.5 at ff_hot)
+     - 0.00018
+     - 0.00008
+     - 0.00028
+     - 0.00011
+     - 0.00011
+
+The restart holds at every crossing. arm still leaves its window with both passives at one
+extreme, as the pending list records.

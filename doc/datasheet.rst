@@ -7,7 +7,7 @@ current as the amplitude grows, so the XIN amplitude settles near 400 mV peak at
 (385.9 to 410.6 mV in the CI run named under Sources and runs, extracted blocks).
 A self-biased inverter squares the XIN sine into clk_raw, an amplitude-ready comparator reports
 when the XIN peak passes 200 mV, and a standard-cell qualifier releases the clock only after
-ready has held for a programmed number of cycles. With en low the macro draws about 3.1 nA
+ready has held for a programmed number of cycles. With en low the macro draws about 2.8 nA
 at ff_hot, vdd and vref together, routed qualifier included (macro_sleep bench, same run).
 
 .. code-block:: text
@@ -123,7 +123,7 @@ on the extracted block while it was designed, outside CI) the precharge shorts x
 to xout and to Rb, so the gate lands on its bias at once. The amplitude then grows with a time
 constant of 2 Lm / (Rneg - Rm), about 160 us at full Q. The regulator's peak detector weighs a
 divider of xin against a replica at vref and cuts the amplifier current until the amplitude
-sits near 400 mV. arm rises 2.7 to 2.8 us after en (startup bench), at least 60% later than the
+sits near 400 mV. arm rises 2.7 to 2.8 us after en (startup bench), at least 56% later than the
 bias settles, and releases both the ready gate and the qualifier's clear. ready then rises once
 the XIN peak passes 200 mV. The qualifier synchronises ready to clk_raw, counts
 16 << count_select cycles, and opens its gate during a low phase of clk_raw, so clk_out starts
@@ -144,7 +144,7 @@ at vss, and vdd_sw and vdd_logic are off. The xin-to-xout switch closes with the
 closed through sleep, so the crystal's motional current, which runs on for about a millisecond
 at full Q, circulates in the short. In the sleep_entry bench (full-Q crystal running near
 385 mV when en falls, the qualifier released) neither pin goes below -61 mV at any corner
-(-60.1 mV at ff_hot), where the clamps alone let them swing to about -0.36 V. The ready
+(-59.9 mV at ff_hot), where the clamps alone let them swing to about -0.36 V. The ready
 comparator's vref tap opens with vdd_sw.
 
 Sleep current, ff_hot (1.98 V, 85 C), 25 us after en falls from a run, from the CI run named
@@ -158,13 +158,13 @@ under Sources and runs unless a row names its own run:
      - Figure
      - Bench
    * - analog macro, vdd (specification's row)
-     - 0.47 nA
+     - 0.39 nA
      - powerdown
    * - vref pin, either sign
-     - 1.2 nA
+     - 0.97 nA
      - powerdown
    * - whole macro, vdd and vref, routed qualifier's gates behind its header
-     - 3.1 nA
+     - 2.8 nA
      - macro_sleep
    * - of which the qualifier's gates
      - 1.5 nA
@@ -194,20 +194,22 @@ powerdown as in the core, extracted, crystal at rest, the qualifier's supply as 
      - ss_cold
      - ff_hot
    * - charge in the first microsecond (nC)
-     - 0.070
-     - 0.022
-     - 0.252
+     - 0.181
+     - 0.049
+     - 0.367
    * - largest mean over 100 ns (uA)
-     - 322
-     - 212
-     - 522
+     - 443
+     - 241
+     - 699
    * - peak on the 2 ns step (uA)
-     - 2351
-     - 1665
-     - 2972
+     - 2324
+     - 1681
+     - 2799
 
 The peak lasts well under a nanosecond and is the power switches charging their supplies. The
-100 ns mean is the start-up kick and the precharge.
+100 ns mean is the start-up kick and the precharge. The kick fires at full strength at every
+enable, and the amplifier's current peaks 52.6% above its start-up value at tt, 18.4% at
+ss_cold and 70.3% at ff_hot (same bench and run) before the law takes over.
 
 Restart after a short low
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -273,7 +275,7 @@ row, startup_bias_again, holds the bias within 5 us of the second enable for low
      - 1.71
      - 1.13
 
-The first enable settles in 1.39, 1.80 and 1.13 us (startup bench, signoff sim at 02:19 UTC).
+The first enable settles in 1.39, 1.80 and 1.13 us on the startup bench.
 
 vref window
 ~~~~~~~~~~~
@@ -349,14 +351,14 @@ Sources and runs.
      - top
    * - Envelope ripple over the last 20 us (%)
      - 0.0008 (ff_hot)
-     - 0.0012
-     - 0.0014 (ss_cold)
+     - 0.0014
+     - 0.0018 (ss_cold)
      - at most 5
      - extracted
      - top
    * - Envelope overshoot after the kick (%)
-     - 0.0004 (ff_hot)
-     - 0.0008
+     - 0.0005 (ff_hot)
+     - 0.0009
      - 0.0010 (ss_cold)
      - at most 10 (project)
      - extracted
@@ -385,12 +387,12 @@ Sources and runs.
    * - Lowest xin at 1.62 V (mV)
      - -153.0 (ff_hot)
      - -81.7
-     - -8.8 (ss_cold)
+     - -8.9 (ss_cold)
      - at least -300 (project)
      - extracted
      - top
    * - xout crest below vdd at 1.62 V (mV)
-     - 467.4 (ff_hot)
+     - 467.3 (ff_hot)
      - 482.5
      - 492.5 (ss_cold)
      - at least 250 (project)
@@ -412,29 +414,29 @@ Sources and runs.
      - startup
    * - Amplifier bias within 5% after en (us)
      - 1.13 (ff_hot)
-     - 1.36
-     - 1.74 (ss_cold)
+     - 1.39
+     - 1.80 (ss_cold)
      - at most 5
      - extracted
      - startup
    * - In-rush charge in the first microsecond after en (nC)
-     - 0.022 (ss_cold)
-     - 0.070
-     - 0.252 (ff_hot)
+     - 0.049 (ss_cold)
+     - 0.181
+     - 0.367 (ff_hot)
      -
      - extracted
      - startup
    * - In-rush, largest mean over 100 ns (uA)
-     - 212 (ss_cold)
-     - 322
-     - 522 (ff_hot)
+     - 241 (ss_cold)
+     - 443
+     - 699 (ff_hot)
      -
      - extracted
      - startup
    * - Peak supply current after en, 2 ns step (uA)
-     - 1665 (ss_cold)
-     - 2351
-     - 2972 (ff_hot)
+     - 1681 (ss_cold)
+     - 2324
+     - 2799 (ff_hot)
      -
      - extracted
      - startup
@@ -446,9 +448,9 @@ Sources and runs.
      - extracted
      - startup
    * - arm later than the settled bias and detectors (%)
-     - 62.8 (ss_cold)
-     - 97.6
-     - 137.9 (ff_hot)
+     - 56.6 (ss_cold)
+     - 93.0
+     - 136.5 (ff_hot)
      - at least 10 (project)
      - extracted
      - startup
@@ -490,14 +492,14 @@ Sources and runs.
    * - Regulator law set point (mV)
      - 405.0 (tt)
      - 405.0
-     - 410.8 (ff_hot)
+     - 410.9 (ff_hot)
      - 360 to 440 (project)
      - extracted
      - regulator_law
    * - Law set point over 20 mismatch samples a corner (mV)
-     - 395.3 (tt)
+     - 393.9 (tt)
      -
-     - 426.7 (ff_hot)
+     - 419.4 (ff_hot)
      - 360 to 440 (project)
      - extracted
      - regulator_law
@@ -559,7 +561,7 @@ Sources and runs.
      - ready_trip
    * - Ready after en, full-Q crystal ringing at 100 mV (us)
      -
-     - 198.8
+     - 198.9
      -
      -
      - extracted
@@ -579,51 +581,51 @@ Sources and runs.
      - extracted
      - vref_late
    * - Ready after vref arrives, vref held at 0 V for 30 us (us)
-     - 10.51 (ff_hot)
-     - 12.43
-     - 12.67 (ss_cold)
+     - 10.54 (ff_hot)
+     - 12.80
+     - 13.12 (ss_cold)
      -
      - extracted
      - vref_late
    * - Power-down supply current (uA)
      -
      -
-     - 0.00047 (ff_hot)
+     - 0.00039 (ff_hot)
      - at most 0.5 at ff_hot
      - extracted
      - powerdown
    * - vref pin current in sleep (nA)
      -
      -
-     - 1.17 (ff_hot)
+     - 0.97 (ff_hot)
      - at most 10 (project)
      - extracted
      - powerdown
    * - Whole macro in sleep, vdd and vref, routed qualifier's gates included (uA)
      -
      -
-     - 0.0031 (ff_hot)
+     - 0.0028 (ff_hot)
      - at most 0.5 (project)
      - extracted
      - macro_sleep
    * - Lowest xin or xout when en falls on a running full-Q crystal (mV)
-     - -60.1 (ff_hot)
-     - -36.3
+     - -59.9 (ff_hot)
+     - -35.9
      - -28.2 (ss_cold)
      - at least -300 (project)
      - extracted
      - sleep_entry
    * - Enable to qualified clock from 1 mV, full Q, count 2048 (ms)
-     - 0.972 (ff_hot)
-     - 1.129
+     - 0.976 (ff_hot)
+     - 1.094
      - 1.308 (ss_cold)
      - at most 3
      - model
      - model
    * - Model against transistor XIN amplitude, Q = 1,000 (%)
-     - 0.07 (tt)
-     - 0.07
-     - 6.49 (ss_cold)
+     - 0.12 (tt)
+     - 0.12
+     - 8.60 (ss_cold)
      - at most 10
      - model
      - model
@@ -684,9 +686,9 @@ Sources and runs.
      - extracted
      - clean_stop
    * - Latest last fall of clk_raw after en falls, in those 5 stops (ns)
-     - 146.3 (ff_hot)
-     - 147.6
-     - 154.3 (ss_cold)
+     - 146.2 (ff_hot)
+     - 147.5
+     - 154.0 (ss_cold)
      - at most 300 (project)
      - extracted
      - clean_stop
@@ -721,61 +723,61 @@ amplitude where Rneg(A) = Rm.
      - ss_cold
      - ff_hot
    * - Steady XIN amplitude, Q = 1,000, model (mV)
-     - 397.3
+     - 397.1
      - 380.2
      - 423.8
    * - Steady XIN amplitude, Q = 1,000, transistor core run (mV)
-     - 397.5
-     - 357.0
+     - 397.6
+     - 350.1
      - 410.9
    * - Difference, against the transistor figure (%)
-     - 0.07
-     - 6.49
-     - 3.15
+     - 0.12
+     - 8.60
+     - 3.12
    * - Small-signal Rn at the lowest sampled amplitude, about 9.6 mV (ohm)
-     - 280.5
-     - 263.2
-     - 319.0
+     - 294.7
+     - 263.3
+     - 317.5
    * - Bias settling, en to the amplifier current within 5% (us)
-     - 1.37
-     - 1.72
-     - 1.14
+     - 1.38
+     - 1.80
+     - 1.13
    * - Growth from 1 mV to the 200 mV ready trip, full Q (ms)
-     - 0.999
-     - 1.179
-     - 0.843
+     - 0.965
+     - 1.178
+     - 0.847
    * - Enable to qualified clock, full Q, count 2048 (ms)
-     - 1.129
+     - 1.094
      - 1.308
-     - 0.972
+     - 0.976
    * - Fit's rms error on its 40 samples (ohm)
-     - 2.87
-     - 3.79
-     - 2.92
+     - 3.35
+     - 3.81
+     - 3.00
 
 Time to clock is the bias settling, the growth from 1 mV to the trip, and the two synchroniser
 cycles and 2048 counted cycles at 16 MHz (about 0.13 ms). The transistor core run at ss_cold
-was still moving at its end (2.1% over its last stretch, against under 0.01% at the other
-corners), so its 357.0 mV is low. The top bench, which runs the same core for longer, settles
+was still moving at its end (2.5% over its last stretch, against under 0.01% at the other
+corners), so its 350.1 mV is low. The top bench, which runs the same core for longer, settles
 at 385.9 mV there, 1.5% above the model's figure.
 
 At tt the model also predicts the restart case, en to the first ready with a full-Q crystal
-ringing at 100 mV. It gives 200.7 us against the restart bench's 198.8 us (+1.0%). The model's
+ringing at 100 mV. It gives 203.5 us against the restart bench's 198.9 us (+2.3%). The model's
 figure is its bias settling plus the growth from 100 to 200 mV. It leaves out the few
 microseconds that the ready comparator's detector takes, and the transistor figure is the
 restart bench's time from en to the first rise of ready.
 
-The model predicts that case in 37.8 ms (its Rneg table and the envelope integral), against
-1064 s for the transistor restart run, a ratio of about 28,000. Both are wall times measured in
+The model predicts that case in 37.1 ms (its Rneg table and the envelope integral), against
+1852 s for the transistor restart run, a ratio of about 50,000. Both are wall times measured in
 the same CI run, so both carry that run's load, and the restart ran at a higher priority than
-the model bench. Building the model takes longer: its 40 sampling runs and fits took 241 s at
+the model bench. Building the model takes longer: its 40 sampling runs and fits took 348 s at
 tt in that run.
 
 The model also composes the duty cycle. Six runs of the extracted squarer, driven as on the
 squarer bench from 100 to 600 mV of XIN but loaded by 15 fF (the qualifier's three input pins
 in the kit's Liberty, and the bench's wire estimate), give the duty against amplitude at each
 corner. The model reads it by straight lines at its steady amplitude and at its amplitude when
-clk_out is released, 2050 cycles after the ready trip (265 mV at tt, 238 mV at ss_cold and
+clk_out is released, 2050 cycles after the ready trip (264 mV at tt, 238 mV at ss_cold and
 288 mV at ff_hot in the CI run). The two readings differ by at most 0.2%, because the squarer's self-bias
 pulls the duty back toward 50% at any amplitude.
 
@@ -792,9 +794,7 @@ blocks as they were drawn then (the squarer with its 200 fF coupling, the regula
 kick latch). The phase-noise curve was redrawn with ``--only noise`` from the phase_noise run of
 08:25 UTC and the model bench's signoff sim of 07:32 UTC on 2026-12-25, with the model's earlier
 fit. The start-up envelope was redrawn with ``--only envelope`` from the model bench at tt of
-the clean-clone CI run of 12:42 UTC on 2026-12-25 (commit 2999549), with the fit as it now stands
-(that run's folder copied to where the script reads it). The run named under Sources and runs
-repeats its figures.
+the CI run named under Sources and runs (that run's folder copied to where the script reads it).
 
 .. image:: plots/amplitude_temperature.png
    :width: 80%
@@ -805,8 +805,8 @@ because the regulator's set point follows vref, not the thermal voltage.
 .. image:: plots/startup_envelope.png
    :width: 80%
 
-The full-Q start-up from 1 mV, from the model. ready trips at 1.001 ms and the clock is
-released 2048 cycles later, at 1.129 ms.
+The full-Q start-up from 1 mV, from the model. ready trips at 0.966 ms and the clock is
+released 2048 cycles later, at 1.094 ms.
 
 .. image:: plots/duty_amplitude.png
    :width: 80%
@@ -880,11 +880,11 @@ qualifier's standard cells are not drawn, since the specification lays out the o
    * - amplifier
      - 4197
    * - regulator
-     - 24394
+     - 26107
    * - squarer
      - 2528
    * - powerdown
-     - 15906
+     - 21472
 
 .. image:: plots/layout_amplifier.png
    :width: 45%
@@ -911,6 +911,6 @@ A figure's source is one of these:
   OpenROAD flow on sky130hd.
 
 Every figure in the tables, unless its row says otherwise, comes from the clean-clone CI run
-of 2026-12-25, 13:26 to 13:50 UTC (``.ci/run`` on commit 47da78b, exit 0, SIGNOFF PASS on every
+of 2026-12-26, 02:32 to 03:15 UTC (``.ci/run`` on commit 5b22e0a, exit 0, SIGNOFF PASS on every
 configuration in ``signoff/`` but ``lemxtalclock``, which ends SIGNOFF OPEN on the one row in
 the pending list). The curves name their own runs.

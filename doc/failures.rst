@@ -385,4 +385,17 @@ Regulator: the bias missed 5 us after a short power-down
     every low from 0.1 to 10 us (make low-times). The kick now also fires fully at the first
     enable, where ksense had floated to 0.4 to 0.6 V, so the in-rush charge in the first
     microsecond rose from 0.070 to 0.181 nC at tt and from 0.252 to 0.367 nC at ff_hot (startup
-    bench, 02:19 UTC), while the bias settles within 0.07 us of its old time.
+    bench, 02:19 UTC), while the bias settles within 0.07 us of its old time. In the CI run of
+    02:32 UTC the model bench's 20 us transistor core run at ss_cold, which is still moving at its
+    end (2.5%), read 350.1 mV against 357.0 mV before this change, so model_agreement there went
+    from 6.49% to 8.60% against its 10%. The cause was not traced further. The top bench, 100 us
+    long, reads the same 385.9 mV as before.
+
+CI: 43 minutes, with the top runs near their time limit
+    The clean-clone CI run of 02:32 UTC on 2026-12-26 (commit 5b22e0a) passed in 43.3 minutes,
+    where the runs of 2026-12-25 took 24.8 to 25.1. Its top runs took up to 37 minutes each
+    against a limit of 40 (20 minutes, doubled by patience). The same top bench at tt, run side
+    by side on commit 8f0decf and on this design with nothing else on the machine (03:16 UTC),
+    took 14.0 and 14.5 minutes, so the design costs about 4% and the rest is the machine. The top
+    bench's limit is now 30 minutes, doubled to 60, so that a loaded machine does not void it.
+    The specification's aim of 30 minutes for CI is missed in that run.

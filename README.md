@@ -28,11 +28,9 @@ runs from one 1.62 to 1.98 V supply between -40 and 85 C and sleeps below 0.5 uA
 
 The amplitude is set by a peak detector on a divider of xin weighed against a vref replica,
 with a gain stage ahead of a weak-inversion law, so it is flat over temperature. The figures
-below come from the clean-clone CI run of 2026-12-25 on commit 47da78b (`.ci/run`, 13:26 to
-13:50 UTC, exit 0), read from each configuration's `spec/values.csv` and bench logs. The commits
-after it change documents only. An earlier run on commit 2999549 (12:42 to 13:07 UTC, exit 0),
-before the bench scripts shared their reading of signoff's settings, gave every figure of
-`spec/values.csv` the same. Every configuration ends SIGNOFF PASS except `lemxtalclock`,
+below come from the clean-clone CI run of 2026-12-26 on commit 5b22e0a (`.ci/run`, 02:32 to
+03:15 UTC, exit 0), read from each configuration's `spec/values.csv` and bench logs. The commits
+after it change documents and the top bench's time limit only. Every configuration ends SIGNOFF PASS except `lemxtalclock`,
 which ends SIGNOFF OPEN on the one row in `signoff/pending` that it holds (phase_noise_corners
 at ss_cold). In that run the amplifier, regulator, squarer and powerdown are simulated from
 their extracted layouts (capacitance only). The ready comparator and the kit's standard cells in
@@ -42,28 +40,29 @@ otherwise name their own run. The crossings are in `doc/crossings.rst`.
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | negative resistance at 16 MHz, start-up bias | at least 200 ohm | 294.6 | 268.6 | 312.6 | negres |
-| amplifier bias within 5% after enable | at most 5 us | 1.36 | 1.74 | 1.13 | startup |
+| amplifier bias within 5% after enable | at most 5 us | 1.39 | 1.80 | 1.13 | startup |
+| amplifier bias within 5% after a second enable, lows of 0.3 to 1.2 us on en, worst (project) | at most 5 us | 1.34 | 1.69 | 1.11 | startup_again |
 | arm after enable (project) | at most 3.2 us | 2.68 | 2.83 | 2.68 | startup |
-| arm against the settled bias and detectors (project) | at least 10% later | 97.6 | 62.8 | 137.9 | startup |
+| arm against the settled bias and detectors (project) | at least 10% later | 93.0 | 56.6 | 136.5 | startup |
 | arm delay of the drawn powerdown alone (project) | 2.2 to 3.2 us | 2.68 | 2.83 | 2.68 | powerdown_alone (powerdown configuration, extracted) |
 | stop floor, en falling to arm falling with clk_ok held high (project) | 0.4 to 1.5 us | 0.786 | 1.025 | 0.649 | powerdown_alone (powerdown configuration, extracted) |
-| in-rush: charge in the first 1 us / largest 100 ns mean / peak (information) | none | 0.070 nC / 322 / 2351 uA | 0.022 nC / 212 / 1665 uA | 0.252 nC / 522 / 2972 uA | startup |
+| in-rush: charge in the first 1 us / largest 100 ns mean / peak (information) | none | 0.181 nC / 443 / 2324 uA | 0.049 nC / 241 / 1681 uA | 0.367 nC / 699 / 2799 uA | startup |
 | xout servo undershoot after a 2 uA step | at most 20% | 2.22 | 0.89 | 1.41 | servo |
 | qualified clock frequency, Q = 1,000 crystal | 15.9 to 16.3 MHz | 16.096 | 16.096 | 16.096 | top |
 | steady XIN amplitude, peak | 300 to 600 mV | 397.2 | 385.9 | 410.6 | top |
-| envelope ripple over the last 20 us | at most 5% | 0.0012 | 0.0014 | 0.0008 | top |
-| envelope overshoot after the kick (project) | at most 10% | 0.0008 | 0.0010 | 0.0004 | top |
+| envelope ripple over the last 20 us | at most 5% | 0.0014 | 0.0018 | 0.0008 | top |
+| envelope overshoot after the kick (project) | at most 10% | 0.0009 | 0.0010 | 0.0005 | top |
 | running supply current, the qualifier's supply included as 360 kOhm | at most 250 uA at tt | 165.2 | | | top |
 | xout trough, corner supply / 1.62 V (project) | at least 150 mV | 310.2 / 230.8 | 240.0 | 375.0 / 214.5 | top |
-| lowest xin, corner supply / 1.62 V (project) | at least -300 mV | -84.1 / -81.7 | -8.8 | -153.4 / -153.0 | top |
-| xout crest below vdd, corner supply / 1.62 V (project) | at least 250 mV | 581.5 / 482.5 | 492.5 | 669.8 / 467.4 | top |
+| lowest xin, corner supply / 1.62 V (project) | at least -300 mV | -84.2 / -81.7 | -8.9 | -153.5 / -153.0 | top |
+| xout crest below vdd, corner supply / 1.62 V (project) | at least 250 mV | 581.4 / 482.5 | 492.5 | 669.7 / 467.3 | top |
 | duty cycle at 300 mV | 45 to 55% | 50.03 | 48.91 | 50.18 | squarer |
 | duty cycle over 30 mismatch samples | 45 to 55% | 49.31 to 50.82 | 47.97 to 49.88 | 49.28 to 50.79 | squarer |
 | squarer current (project) | at most 45 uA | 6.45 | 2.03 | 37.07 | squarer |
 | squarer full swing at 100 mV, 20 cycles, corner / 30 mismatch samples (project) | every cycle | yes / 30 of 30 | yes / 30 of 30 | yes / 30 of 30 | squarer |
 | squarer ringing after a 2 mV step on xin, second peak against the first (project) | at most 10% | 0 | 0 | 0 | squarer_step (squarer configuration) |
-| regulator law set point (project) | 360 to 440 mV | 405.0 | 406.5 | 410.8 | regulator_law |
-| law set point over 20 mismatch samples (project) | 360 to 440 mV | 395.3 to 421.0 | 396.9 to 422.6 | 401.1 to 426.7 | regulator_law |
+| regulator law set point (project) | 360 to 440 mV | 405.0 | 406.6 | 410.9 | regulator_law |
+| law set point over 20 mismatch samples (project) | 360 to 440 mV | 393.9 to 413.8 | 395.6 to 415.8 | 399.8 to 419.4 | regulator_law |
 | vbp kicks after the first, ramp to 650 mV (project) | 0 | 0 | 0 | 0 | regulator_law (regulator configuration) |
 | xout mean at start-up bias (project) | 700 to 900 mV | 800.3 | 720.4 | 880.3 | servo |
 | xout mean over 20 mismatch samples (project) | 700 to 900 mV | 792.2 to 810.7 | 712.5 to 730.2 | 872.1 to 891.1 | servo |
@@ -73,18 +72,18 @@ otherwise name their own run. The crossings are in `doc/crossings.rst`.
 | ready and clk_ok high with vref at 0 V (project) | never | 0 / 0 | 0 / 0 | 0 / 0 | vref_late |
 | ready rises once vref arrives (project) | at least once | 1 | 1 | 1 | vref_late |
 | XIN peak at the first ready, full-Q restart from 100 mV (project) | 180 to 220 mV | 193.2 (one rise) | | | restart |
-| en to the first ready in that restart (information) / the model's figure | none | 198.8 / 200.7 us | | | restart / model |
-| power-down supply current, analog macro | at most 0.5 uA at ff_hot | | | 0.00047 | powerdown |
-| vref pin current in sleep (project) | at most 10 nA | | | 1.17 | powerdown |
-| whole macro in sleep, vdd and vref, routed qualifier's gates included (project) | at most 0.5 uA | | | 0.0031 | macro_sleep (sleep configuration) |
-| lowest pin when en falls on a running full-Q crystal, the qualifier released (project) | at least -300 mV | -36.3 | -28.2 | -60.1 | sleep_entry (sleep configuration) |
+| en to the first ready in that restart (information) / the model's figure | none | 198.9 / 203.5 us | | | restart / model |
+| power-down supply current, analog macro | at most 0.5 uA at ff_hot | | | 0.00039 | powerdown |
+| vref pin current in sleep (project) | at most 10 nA | | | 0.97 | powerdown |
+| whole macro in sleep, vdd and vref, routed qualifier's gates included (project) | at most 0.5 uA | | | 0.0028 | macro_sleep (sleep configuration) |
+| lowest pin when en falls on a running full-Q crystal, the qualifier released (project) | at least -300 mV | -35.9 | -28.2 | -59.9 | sleep_entry (sleep configuration) |
 | clean stop: clk_out pulses shorter than 45% of a period, over 5 en falls (project) | 0 | 0 | 0 | 0 | clean_stop (sleep configuration) |
-| clean stop: stops ended by clk_ok / latest last fall of clk_raw after en falls (project) | 5 / at most 300 ns | 5 / 147.6 ns | 5 / 154.3 ns | 5 / 146.3 ns | clean_stop (sleep configuration) |
+| clean stop: stops ended by clk_ok / latest last fall of clk_raw after en falls (project) | 5 / at most 300 ns | 5 / 147.5 ns | 5 / 154.0 ns | 5 / 146.2 ns | clean_stop (sleep configuration) |
 | qualifier bench errors, Icarus and Verilator / unknowns after reset | 0 / 0 | 0 / 0 | | | logic |
 | qualifier worst slack (slow and fast, 5% derate) / route violations | at least 0 ns / 0 | 0.135 ns / 0 | | | flow |
 | clock gate's enable against clk_raw, worst slack (project) / whole synchronisers (project) | at least 0 ns / 2 | 0.474 ns / 2 | | | flow |
-| enable to qualified clock from 1 mV, full Q, count 2048 (model) | at most 3 ms | 1.129 | 1.308 | 0.972 | model |
-| model against transistor XIN amplitude at Q = 1,000 (model) | at most 10% | 0.07 | 6.49 | 3.15 | model |
+| enable to qualified clock from 1 mV, full Q, count 2048 (model) | at most 3 ms | 1.094 | 1.308 | 0.976 | model |
+| model against transistor XIN amplitude at Q = 1,000 (model) | at most 10% | 0.12 | 8.60 | 3.12 | model |
 | phase-noise floor at 1 MHz, both edges, a .noise estimate (model, stretch at tt, project row at every corner) | at most -145 dBc/Hz | -148.6 | -137.6 (pending) | -146.0 | model |
 | phase-noise floor at 1 MHz, rising edges only, a .noise estimate (model, information) | none | -145.6 | -134.6 | -143.0 | model |
 | squarer duty at the model's steady amplitude / when clk_out is released (model, project) | 45 to 55% | 50.12 / 50.02 | 49.14 / 48.88 | 50.17 / 50.19 | model |
@@ -115,8 +114,8 @@ zero DRC errors in KLayout and Magic and an LVS match in netgen), and its layout
 `layout/draw.py`. The longest runs of the core, the full-Q restart, the late vref, the top
 bench at 1.62 V and the sleep benches, have configurations of their own too (`restart`,
 `vref_late`, `low_supply`, `sleep`), so that CI starts them at once beside `lemxtalclock`.
-Areas from that run: amplifier 4197 um2, regulator 24394 um2, squarer 2528 um2, powerdown
-15906 um2.
+Areas from that run: amplifier 4197 um2, regulator 26107 um2, squarer 2528 um2, powerdown
+21472 um2.
 
 | amplifier | regulator | squarer | powerdown |
 |---|---|---|---|
@@ -196,12 +195,12 @@ time). CI runs the first four inside `signoff run`.
 CI calls `.ci/run`, which installs the Python packages in `requirements.txt` and the Debian
 packages it needs, then runs `make test`, which starts pytest beside `signoff run` on every
 configuration. The other configurations run at nice 10, so that the full-Q restart, the longest
-single ngspice run (17.7 minutes in the run above), keeps a core. That run took 24.8 minutes on
-eight cores, against the specification's aim of 30 minutes, and `lemxtalclock` ended last. The
-clean stop bench, about 3.5 minutes a corner alone, took about 9 minutes a corner under that
-load. The run on 2999549 took 25.1 minutes. An earlier clean-clone run of the same day, on
-commit 089739c, failed on it, because its
-time limit was then 15 minutes and the machine was loaded further (`doc/failures.rst`).
+single ngspice run (30.9 minutes in the run above), keeps a core. That run took 43.3 minutes on
+eight cores, over the specification's aim of 30 minutes, and `lemxtalclock` ended last. Its top
+runs took up to 37 minutes each, where the same bench at tt took 14.0 minutes on commit 8f0decf,
+before the restart repair, and 14.5 minutes on this one, the two side by side on an otherwise idle
+machine (03:16 UTC). Runs of the same configurations on 2026-12-25 took 24.8 to 25.1 minutes,
+so most of the difference is the machine, not the design (`doc/failures.rst`).
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and the Icarus co-simulation
 libraries, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts in
