@@ -419,6 +419,13 @@ Sources and runs.
      - at most 5
      - extracted
      - startup
+   * - Amplifier bias within 5% after a second enable, lows of 0.3 to 1.2 us, worst (us)
+     - 1.11 (ff_hot)
+     - 1.34
+     - 1.69 (ss_cold)
+     - at most 5 (project)
+     - extracted
+     - startup_again
    * - In-rush charge in the first microsecond after en (nC)
      - 0.049 (ss_cold)
      - 0.181
