@@ -1,7 +1,5 @@
 * lemxtalclock startup bench: amplifier bias settling, in-rush and arm margin after en
 
-.include $ROOT/benches/crystal.spice
-
 * supply and enable
 vsupply vdd 0 {vdd}
 ven en_source 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -9,33 +7,8 @@ ren en_source en 1k
 vref_source vref_source 0 0.2
 rref vref_source vref 10k
 
-* the core's blocks as in xtal_core, with an ammeter in the amplifier's vss lead
-xamplifier xin xout vb vbp vdd vdd_sw amp_vss amplifier
-vamp amp_vss 0 0
-xregulator xin vref vbp vdd vdd_sw 0 regulator
-xsquarer xin clk_raw vdd_sw 0 squarer
-xcomparator xin vref arm ready vdd_sw 0 ready_comparator
-xpowerdown en xin xout vb vbp vdd_sw vdd_logic clk_raw ready arm clk_out clk_ok vdd 0 powerdown
-cw_xin xin 0 50f
-cw_xout xout 0 50f
-cw_vdd_sw vdd_sw 0 50f
-
-* the qualifier's supply behind the header, as in the top bench, and its outputs
-rlogic vdd_logic 0 360k
-clogic vdd_logic 0 1p
-cclk_out clk_out 0 10f
-cclk_ok clk_ok 0 10f
-
-* the qualifier's inputs
-cclk clk_raw 0 5f
-cready ready 0 5f
-
-* full-Q crystal at rest, load capacitors and pins
-xcrystal xin xout crystal q=50000
-cload_in xin 0 20p
-cpin_in xin 0 2p
-cload_out xout 0 20p
-cpin_out xout 0 2p
+* core, loads and crystal
+.include $ROOT/benches/startup_core.spice
 
 .control
 set num_threads=1

@@ -275,7 +275,8 @@ row, startup_bias_again, holds the bias within 5 us of the second enable for low
      - 1.71
      - 1.13
 
-The first enable settles in 1.39, 1.80 and 1.13 us on the startup bench.
+The first enable settles in 1.39, 1.80 and 1.13 us (startup bench, CI run named under Sources and
+runs).
 
 vref window
 ~~~~~~~~~~~
