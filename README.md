@@ -30,9 +30,10 @@ The amplitude is set by a peak detector on a divider of xin weighed against a vr
 with a gain stage ahead of a weak-inversion law, so it is flat over temperature. The figures
 below come from the clean-clone CI run of 2026-12-26 on commit 5b22e0a (`.ci/run`, 02:32 to
 03:15 UTC, exit 0), read from each configuration's `spec/values.csv` and bench logs. The commits
-after it change documents and the top bench's time limit only. A second clean-clone run, on
-commit 7baf20a with that limit (03:35 to 04:19 UTC, 44.0 minutes, exit 0), gave every figure of
-`spec/values.csv` the same. Every configuration ends SIGNOFF PASS except `lemxtalclock`,
+after it change documents, the top bench's time limit and the start-up benches' shared harness
+only. Clean-clone runs on commit 7baf20a (03:35 to 04:19 UTC, 44.0 minutes, exit 0) and on
+cee68e7 (04:29 to 05:17 UTC, 48.3 minutes, exit 0) gave every figure of `spec/values.csv` the
+same. Every configuration ends SIGNOFF PASS except `lemxtalclock`,
 which ends SIGNOFF OPEN on the one row in `signoff/pending` that it holds (phase_noise_corners
 at ss_cold). In that run the amplifier, regulator, squarer and powerdown are simulated from
 their extracted layouts (capacitance only). The ready comparator and the kit's standard cells in
