@@ -637,14 +637,15 @@ Sources and runs.
      - at most 10
      - model
      - model
-   * - Phase-noise floor at 1 MHz offset, both edges (dBc/Hz)
+   * - Phase-noise floor at 1 MHz offset, both edges, squarer's first stage on an ideal supply
+       (dBc/Hz); not the macro's floor, which misses -145 at tt (see Curves)
      - -148.6 (tt)
      - -148.6
      - -137.6 (ss_cold)
-     - at most -145 (stretch at tt, project at every corner, pending at ss_cold)
+     - at most -145 (stretch at tt, project at every corner; both judge this estimate; pending)
      - model, estimate
      - model
-   * - Phase-noise floor at 1 MHz offset, rising edges only (dBc/Hz)
+   * - Phase-noise floor at 1 MHz offset, rising edges only, the same estimate (dBc/Hz)
      - -145.6 (tt)
      - -145.6
      - -134.6 (ss_cold)
@@ -839,9 +840,11 @@ start-up bias of 266 uA sits on the rising side, at 295 ohm (negres bench of the
 
 The phase-noise estimate at tt, from the datasheet's phase_noise run (signoff sim of
 sweeps/datasheet.toml at tt_27, 08:25 UTC on 2026-12-25) and the model bench's amplitude of
-412 mV (signoff sim at tt, 07:32 UTC). The squarer's first stage samples its own wideband noise
-at every crossing. Its .noise run takes the first stage of the extracted squarer alone, with the
-later stages' outputs held at AC ground so that no loop forms, and gives sigma = 83 uV at xin.
+412 mV (signoff sim at tt, 07:32 UTC). It is the floor of the squarer's first stage on an ideal
+supply, not the macro's. The first stage samples its own wideband noise at every crossing. Its
+.noise run takes the first stage of the extracted squarer alone, its supply pin on an ideal
+source and xin driven from 50 ohm, with the later stages' outputs held at AC ground so that no
+loop forms, and gives sigma = 83 uV at xin.
 For a spectrum of clk_out, which counts both edges, that folds in as sigma^2 / (2 A^2 f0),
 -149.0 dBc/Hz, and it dominates. A user that clocks on rising edges only sees sigma^2 / (A^2 f0),
 3 dB more, -146.0 dBc/Hz. The additive noise at xin is taken with the core at its running
@@ -850,7 +853,8 @@ at 1 MHz. Below about 20 kHz the linear run shows the crystal's resonance, which
 oscillating loop does not have, so the plot marks those points and carries the floor on instead.
 
 Both floors at every corner (model bench of the CI run named under Sources and runs, with the
-model's amplitude at each corner, estimates, dBc/Hz):
+model's amplitude at each corner, estimates of the squarer's first stage on an ideal supply,
+dBc/Hz):
 
 .. list-table::
    :header-rows: 1
@@ -869,8 +873,14 @@ model's amplitude at each corner, estimates, dBc/Hz):
      - -134.6
      - -143.0
 
-At ss_cold each first-stage unit runs on about 0.3 uA and its pole sits near 6 MHz, so the
-floor misses -145 dBc/Hz there. That row is in the pending list.
+In the macro the squarer runs on vdd_sw, behind powerdown's 60/0.5 header, and this estimate
+leaves that supply out. vdd_sw lowers the first stage's gain at 16 MHz, so the stage's noise
+weighs more at xin, and the macro's floor misses the -145 dBc/Hz stretch goal at tt. The
+stretch goal is not met. The stretch row phase_noise_floor and the project row
+phase_noise_corners judge the estimate above, so signoff prints both as met at tt. No bench of
+this project gives the macro's own floor. At ss_cold each first-stage unit runs on about 0.3 uA
+and its pole sits near 6 MHz, so even the estimate misses -145 dBc/Hz there. Both misses are in
+the pending list.
 
 Layout
 ------
@@ -914,7 +924,8 @@ A figure's source is one of these:
 - schematic: the ready comparator's own bench, from its schematic.
 - model: the behavioural model, from its samples of the extracted amplifier and regulator.
   The phase-noise floor is an estimate: small-signal ``.noise`` runs at the enabled operating
-  point, carried through the model's amplitude.
+  point, carried through the model's amplitude, with the squarer's first stage on an ideal
+  supply rather than on vdd_sw.
 - RTL and routed layout: the qualifier's bench in Icarus and Verilator, and the stock
   OpenROAD flow on sky130hd.
 

@@ -443,3 +443,9 @@ Found after sign-off
      - high
      - vdd_sw is emptied and the regulator's start-up state held in sleep.
      - row startup_bias_again (startup_again bench)
+   * - 2
+     - Noise floors of the squarer on an ideal supply were given as the macro's. On vdd_sw its
+       first stage has less gain, so the macro misses the stretch goal.
+     - medium
+     - Documents narrowed; stretch goal written as not met.
+     - pending row phase_noise_corners

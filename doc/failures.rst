@@ -231,9 +231,9 @@ Squarer: the extracted stages rang as a loop
     0.32 and 0.16 fF to about 5 and 4 aF, and the ringing reads 0% at every corner.
 
 Squarer: the noise floor misses -145 dBc/Hz at ss_cold
-    With the loop gone and the coupling at 1 pF, the model bench reads -149.0 dBc/Hz at tt and
-    -146.0 at ff_hot but -137.2 at ss_cold (both edges, estimate, clean-clone CI run of 08:19 UTC
-    on 2026-12-25). There each first-stage unit
+    With the loop gone and the coupling at 1 pF, the model bench's estimate, the first stage on
+    an ideal supply, reads -149.0 dBc/Hz at tt and -146.0 at ff_hot but -137.2 at ss_cold (both
+    edges, clean-clone CI run of 08:19 UTC on 2026-12-25). There each first-stage unit
     runs on about 0.3 uA, and the kit's res_high_po model puts half of its body capacitance
     (about 69 fF of 138 fF for 1000 um) on out1, so the first stage's pole sits near 6 MHz and
     its gain at 16 MHz is only 3.5. Three attempts, on the schematic first-stage deck:
@@ -248,6 +248,9 @@ Squarer: the noise floor misses -145 dBc/Hz at ss_cold
        kept.
 
     The best ss_cold figure, -137.2 dBc/Hz on the extracted squarer, stays in the pending list.
+    The macro misses the stretch goal at tt as well: on vdd_sw, behind its header, the first
+    stage has less gain at 16 MHz than on the ideal supply of the estimate. No repair has been
+    tried, and no bench here gives the macro's own floor.
     Splitting Rf into 4 or 16 series pieces read 0 to 2.5 dB worse, so the kit's lumped resistor
     is slightly optimistic on noise.
 

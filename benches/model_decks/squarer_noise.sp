@@ -1,4 +1,6 @@
-* lemxtalclock model squarer noise: first stage driven from a 50 ohm source
+* lemxtalclock model squarer noise: first stage driven from a 50 ohm source, on an ideal supply.
+* In the macro the squarer runs on vdd_sw behind its header, which lowers the first stage's
+* gain at 16 MHz; this deck leaves that out.
 .include {{header}}
 .include {{netlist}}
 .include {{first_stage}}

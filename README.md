@@ -87,16 +87,21 @@ otherwise name their own run. The crossings are in `doc/crossings.rst`.
 | clock gate's enable against clk_raw, worst slack (project) / whole synchronisers (project) | at least 0 ns / 2 | 0.474 ns / 2 | | | flow |
 | enable to qualified clock from 1 mV, full Q, count 2048 (model) | at most 3 ms | 1.094 | 1.308 | 0.976 | model |
 | model against transistor XIN amplitude at Q = 1,000 (model) | at most 10% | 0.12 | 8.60 | 3.12 | model |
-| phase-noise floor at 1 MHz, both edges, a .noise estimate (model, stretch at tt, project row at every corner) | at most -145 dBc/Hz | -148.6 | -137.6 (pending) | -146.0 | model |
-| phase-noise floor at 1 MHz, rising edges only, a .noise estimate (model, information) | none | -145.6 | -134.6 | -143.0 | model |
+| phase-noise floor at 1 MHz, both edges, a .noise estimate of the squarer's first stage on an ideal supply, not of the macro (model; the stretch row at tt and the project row at every corner judge this estimate) | at most -145 dBc/Hz | -148.6 | -137.6 (pending) | -146.0 | model |
+| phase-noise floor at 1 MHz, rising edges only, the same estimate (model, information) | none | -145.6 | -134.6 | -143.0 | model |
 | squarer duty at the model's steady amplitude / when clk_out is released (model, project) | 45 to 55% | 50.12 / 50.02 | 49.14 / 48.88 | 50.17 / 50.19 | model |
 
 Blank cells were not run. ss_cold runs at 1.62 V, so its corner run is its low-supply run. The
-phase-noise floor is set by the squarer's first stage, which samples its own wideband noise
+phase-noise estimate is set by the squarer's first stage, which samples its own wideband noise
 at each crossing. For a spectrum of clk_out, which counts both edges, that is
-sigma^2 / (2 A^2 f0), and a user clocking on rising edges only sees 3 dB more. At ss_cold the
-first stage's pole falls near 6 MHz and the floor misses -145 dBc/Hz. That row stays in
-`signoff/pending` with its best figure after three attempts (`doc/failures.rst`). The model
+sigma^2 / (2 A^2 f0), and a user clocking on rising edges only sees 3 dB more. The estimate's
+deck runs that stage on an ideal supply. In the macro the squarer runs on vdd_sw behind its
+header, which lowers the first stage's gain at 16 MHz, and the estimate leaves this out. With
+it the macro's floor misses the -145 dBc/Hz stretch goal at tt, so the stretch goal is not met,
+although signoff prints its row as met on the estimate. No bench here gives the macro's own
+figure. At ss_cold the first stage's pole falls near 6 MHz and even the estimate misses
+-145 dBc/Hz, its best figure after three attempts (`doc/failures.rst`). Both misses stand in
+`signoff/pending`. The model
 samples the extracted amplifier and regulator, fits its negative resistance and current by an
 elastic-net path over a basis library after the FFX method (scikit-learn's path, since the ffx
 package takes only its own bases), and solves the crystal's envelope (`model/`,
