@@ -31,11 +31,11 @@ with a gain stage ahead of a weak-inversion law, so it is flat over temperature.
 below come from the clean-clone CI run of 2026-12-26 on commit 5b22e0a (`.ci/run`, 02:32 to
 03:15 UTC, exit 0), read from each configuration's `spec/values.csv` and bench logs. The commits
 after it change documents, the top bench's time limit and the start-up benches' shared harness
-only. Clean-clone runs on commit 7baf20a (03:35 to 04:19 UTC, 44.0 minutes, exit 0) and on
-cee68e7 (04:29 to 05:17 UTC, 48.3 minutes, exit 0) gave every figure of `spec/values.csv` the
-same. Every configuration ends SIGNOFF PASS except `lemxtalclock`,
-which ends SIGNOFF OPEN on the one row in `signoff/pending` that it holds (phase_noise_corners
-at ss_cold). In that run the amplifier, regulator, squarer and powerdown are simulated from
+only. Clean-clone runs on commit 7baf20a (03:35 to 04:19 UTC, 44.0 minutes, exit 0), on
+cee68e7 (04:29 to 05:17 UTC, 48.3 minutes, exit 0) and on 830f320 (06:11 to 07:01 UTC,
+48.9 minutes, exit 0) gave every figure of `spec/values.csv` the same. Every configuration
+ends SIGNOFF PASS except `lemxtalclock`, which ends SIGNOFF OPEN on the one row in
+`signoff/pending` that it holds (phase_noise_corners at ss_cold). In that run the amplifier, regulator, squarer and powerdown are simulated from
 their extracted layouts (capacitance only). The ready comparator and the kit's standard cells in
 the benches have no layout, so signoff labels most of these runs "schematic". Lines marked
 otherwise name their own run. The crossings are in `doc/crossings.rst`.
