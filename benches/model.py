@@ -246,8 +246,8 @@ def main():
 
     # Phase-noise floor, an estimate: additive noise at xin 1 MHz from the carrier at the running
     # bias and the squarer's sampled noise, both small-signal, carried through the model's
-    # amplitude. The squarer's deck runs its first stage on an ideal supply, not on vdd_sw as in
-    # the macro. The floor counts both edges of clk_out, and the rising-edge figure one.
+    # amplitude (the squarer's deck names what it leaves out). The floor counts both edges of
+    # clk_out, and the rising-edge figure one.
     xin_noise = core_noise.printed(["xin_noise_v2", "amplifier_ua", "noise_vref_v"])
     squarer = squarer_noise.printed(["first_gain", "first_output_v2"])
     sigma_v2 = noise.sampled_variance(squarer["first_output_v2"], squarer["first_gain"])

@@ -247,12 +247,11 @@ Squarer: the noise floor misses -145 dBc/Hz at ss_cold
        -148.4, -140.7 and -144.8 but drew 47.7 uA at ff_hot, over the squarer's 45 uA. Six were
        kept.
 
-    The best ss_cold figure, -137.2 dBc/Hz on the extracted squarer, stays in the pending list.
-    The macro misses the stretch goal at tt as well: on vdd_sw, behind its header, the first
-    stage has less gain at 16 MHz than on the ideal supply of the estimate. No repair has been
-    tried, and no bench here gives the macro's own floor.
+    The ss_cold figure stays in the pending list (-137.6 dBc/Hz in the CI run on 830f320).
     Splitting Rf into 4 or 16 series pieces read 0 to 2.5 dB worse, so the kit's lumped resistor
-    is slightly optimistic on noise.
+    is slightly optimistic on noise. The macro misses the stretch goal at tt as well: on vdd_sw,
+    behind its header, the first stage has less gain at 16 MHz than on the ideal supply of the
+    estimate. No repair has been tried, and no bench here gives the macro's own floor.
 
 Regulator: the kick latch set itself at power-up
     The first latch was set by sense nodes whose only pull-down is a mirror of nref. In

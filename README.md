@@ -35,8 +35,8 @@ only. Clean-clone runs on commit 7baf20a (03:35 to 04:19 UTC, 44.0 minutes, exit
 cee68e7 (04:29 to 05:17 UTC, 48.3 minutes, exit 0) and on 830f320 (06:11 to 07:01 UTC,
 48.9 minutes, exit 0) gave every figure of `spec/values.csv` the same. Every configuration
 ends SIGNOFF PASS except `lemxtalclock`, which ends SIGNOFF OPEN on the one row in
-`signoff/pending` that it holds (phase_noise_corners at ss_cold). In that run the amplifier, regulator, squarer and powerdown are simulated from
-their extracted layouts (capacitance only). The ready comparator and the kit's standard cells in
+`signoff/pending` that it holds (phase_noise_corners at ss_cold). In that run the amplifier,
+regulator, squarer and powerdown are simulated from their extracted layouts (capacitance only). The ready comparator and the kit's standard cells in
 the benches have no layout, so signoff labels most of these runs "schematic". Lines marked
 otherwise name their own run. The crossings are in `doc/crossings.rst`.
 
